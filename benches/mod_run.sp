@@ -1,0 +1,21 @@
+* hatsense mod_run: 200 cycles from integrator reset, chop flipped at cycle 100
+.include spice/hatsense.spice
+.include spice/hs_ctrl.spice
+.include benches/macro_drive.spice
+.option method=gear reltol=1e-4
+
+vdd VDD 0 {vdd}
+xdrive VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive half=100
+xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs hatsense
+
+* load bs with the decimation flip-flop, clocked on the falling edge
+xload bs_q bs_qn clk_n bs VDD VDD 0 sg13g2_dfrbp_1
+xclkn clk_n clk VDD 0 sg13g2_inv_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 200.6u 0 20n
+wrdata mod_run.txt v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop)
+.endc
+.end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below gives the failing case, its
+severity, the fix that went into the design, and the test or run that covers
+it with its present result. A second review of the plan added S1 to S3.
+Results name the run that made them and are schematic figures unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, present result
+   * - R1
+     - In the reference latch the winning output is an input PMOS drain pulled
+       to VDD, so its p+ drain sits about 0.73 V above the n-well input at
+       fast_hot and injects microamperes into vg.
+     - high
+     - Only the input pair pulls the regenerating nodes up, a long-channel
+       NMOS cross-coupled pair pulls down, a skewed inverter restores swing,
+       and the threshold comes from its own follower vq.
+     - quant_decide forward_bias_mv (row quantizer_forward_bias), mod_run at
+       fast_hot. RESULT_R1
+   * - R2
+     - The integrator residue carries across the chop flip while every charge
+       changes sign, so the two halves' residues add, up to 1.5 counts.
+     - medium
+     - C_int is swapped end for end in ph1 of the flip cycle, and bs uses chop
+       registered on the rising edge, so the decision latched before the swap
+       keeps its old sign.
+     - mod_run count_error (row modulator_count). RESULT_R2
+   * - R3
+     - A reset switch that follows rst_int for all of cycle 0 throws away the
+       charge of cycle 0's ph2 while its bit is counted.
+     - medium
+     - hs_ctrl closes the reset switch on rst_int AND ph1 only.
+     - mod_run count_error. The logic_bench edge check is not built yet
+       (hs_decim). RESULT_R3
+   * - R4
+     - The OTA's phase margin was sized for the transfer phase only. In ph1
+       hold the feedback factor is near 0.9 and in reset it is 1.
+     - medium
+     - ota_loop breaks the loop in the transfer, hold and reset
+       configurations and reports the lowest gain and margin.
+     - ota_loop (rows ota_dc_gain, ota_phase_margin). RESULT_R4
+   * - R5
+     - A start-up bench timed against its own final value passes a stuck bias.
+     - high
+     - bias_startup starts from an all-zero state and prints start_us only
+       when the final current is within 20 % of n VT ln 8 / R for the
+       corner's own resistor and n, and the start-up branch carries under 1 %.
+     - bias_startup (row bias_startup) and the planted fault that leaves the
+       start-up device unconnected. RESULT_R5
+   * - R6
+     - The first conversion after power-up runs before the bias has started.
+     - medium
+     - hs_decim waits 64 cycles after rst_n before its first conversion.
+     - Not built yet (hs_decim). Listed in signoff/pending.
+   * - R7
+     - done pulsing only on a changed code would stall a foldback controller
+       at a steady temperature.
+     - medium
+     - done pulses at the end of every conversion.
+     - Not built yet (hs_decim). Listed in signoff/pending.
+   * - R8
+     - A trim of 0.70 to 1.33 clips against the kit's spread of IC and rppd.
+     - medium
+     - Widened again by S3 to 0.454 to 2.14.
+     - Trim sweep of hs_frontend at tt. RESULT_R8 The model's trim search at
+       the crossed corners is not built yet.
+   * - R9
+     - alpha and the error budget were off, alpha is near 7.5.
+     - medium
+     - C_ptat is 15 units and C_vbe 2, so alpha is 7.5.
+     - The model's fine_error_c, not built yet. mod_sweep (row
+       modulator_monotonic). RESULT_R9
+   * - R10
+     - Delay-cell chains for the non-overlap gaps would make every
+       whole-circuit run too slow for CI.
+     - medium
+     - The gaps come from an RC of rppd and cap_cmim with a few gates.
+     - 20-cycle timing run of the macro at each corner, in
+       doc/timing.rst. RESULT_R10
+   * - S1
+     - A range change during a conversion lets the counter end at the new N
+       with chop never flipped, so the code reads about 19 C low.
+     - high
+     - hs_decim samples range at cycle 0 only and holds it until done.
+     - Not built yet (hs_decim). The rule and the logic_bench cases (range
+       changed before and after N/2) are listed in signoff/pending.
+   * - S2
+     - The OTA offset leaves a second-order error after chopping that the
+       trim removes only at 27 C, about 1.4 C for 8 mV.
+     - medium
+     - A project row bounds the OTA offset at 3 mV, 3 sigma.
+     - ota_offset (row ota_offset, 30 samples at tt). RESULT_S2 The model
+       run with that offset in both signs is not built yet.
+   * - S3
+     - Process spread alone uses the whole 0.62 to 1.60 trim, leaving nothing
+       for mismatch at the crossed corners.
+     - medium
+     - Trim steps of 2.5 %, scale 1.025^(code-32) from 0.454 to 2.14.
+     - Trim sweep of hs_frontend at tt. RESULT_S3 The model's trim at the
+       crossed corners with 3-sigma ratio and bias errors is not built yet.
