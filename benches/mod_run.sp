@@ -2,7 +2,9 @@
 .include spice/hatsense.spice
 .include spice/hs_ctrl.spice
 .include benches/macro_drive.spice
-.option method=gear reltol=1e-4
+* Keep steps at 5 ns or less. With 20 ns steps between edges the transient
+* stopped on "timestep too small" at a later edge.
+.option method=gear reltol=1e-3 rshunt=1e12
 
 vdd VDD 0 {vdd}
 xdrive VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive half=100
@@ -15,7 +17,7 @@ xclkn clk_n clk VDD 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 200.6u 0 20n
+tran 5n 200.6u 0 5n
 wrdata mod_run.txt v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop)
 .endc
 .end

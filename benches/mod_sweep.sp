@@ -2,7 +2,9 @@
 .include spice/hatsense.spice
 .include spice/hs_ctrl.spice
 .include benches/macro_drive.spice
-.option method=gear reltol=1e-4
+* Keep steps at 5 ns or less. With 20 ns steps between edges the transient
+* stopped on "timestep too small" at a later edge.
+.option method=gear reltol=1e-3 rshunt=1e12
 
 vdd VDD 0 {vdd}
 xdrive VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive half=50
@@ -19,7 +21,7 @@ set wr_vecnames
 * run each temperature from its own operating point
 foreach celsius -40 0 40 85 125
   option temp=$celsius
-  tran 5n 100.6u 0 20n
+  tran 5n 100.6u 0 5n
   wrdata sweep_$celsius.txt v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop)
   destroy all
 end

@@ -1,7 +1,7 @@
 ota_loop: integrator OTA loop gain in the transfer, hold and reset configurations
 
 * Build one integrator held in one switch configuration
-.subckt loop_cell VDD VSS pvg pinv vvg vinv_c vlo vhi_n inor inor_n iswp iswp_n rs rs_n net ota
+.subckt loop_cell VDD VSS pvg pinv vvg vinv_c vlo vhi_n inor inor_n iswp iswp_n rs rs_n clkq_tie net ota
 
 * Tie the switch controls
 XRC1 pvg p_vg VSS rppd w=0.5e-6 l=5e-6 m=1 b=0
@@ -17,29 +17,20 @@ XRC10 iswp_n i_swp_n VSS rppd w=0.5e-6 l=5e-6 m=1 b=0
 XRC11 rs rst VSS rppd w=0.5e-6 l=5e-6 m=1 b=0
 XRC12 rs_n rst_n VSS rppd w=0.5e-6 l=5e-6 m=1 b=0
 
-* Stand in for hs_bias until that cell exists. A PTAT current of 1 uA at 27 C
-* feeds one diode-connected unit for each gate bias, and vg comes from 0.45*VDD
-* through rppd (about the follower's 9 kohm) onto the 5 pF cap_cmim.
-Bbn VDD vbn I = 1u*(temper+273.15)/300.15
-XMDN vbn vbn VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
-Bbp vbp VSS I = 1u*(temper+273.15)/300.15
-XMDP vbp vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
-Vref ref VSS {0.45*vdd}
-XRG ref vg VSS rppd w=0.5e-6 l=17e-6 m=1 b=0
-XCG vg VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
-
-* Stand in for hs_frontend with QA at one unit and about 1 pF on its node
-Bqa VDD vbe I = 1u*(temper+273.15)/300.15
-XQA vbe vbe VSS VSS npn13G2 Nx=1
-XCBE vbe VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
+* Bias, references and front end of the macro, QA at one unit, trim code 32
+XBIAS VDD VSS vg vq vbp vbn hs_bias
+XFE VDD VSS vbn VDD VSS VSS VSS VSS VSS VSS VDD vbe hs_frontend
 
 * Place the integrator under test
 XSC VDD VSS vbe vg net vint p_vg p_inv v_vg v_inv v_lo v_hi_n i_nor i_nor_n i_swp i_swp_n rst rst_n hs_scnet
 Vidd VDD vdd_ota 0
 XOTA vdd_ota VSS vbp vbn ota vg vint hs_ota
 
-* Load vint with 300 fF in place of the hs_quant body input until that cell exists
-Cquant vint VSS 300f
+* Load vint with the quantizer, clocked as in the phase under test, and its latch
+XQ VDD VSS vbp vint vq clkq qa qb hs_quant
+XRQ clkq_tie clkq VSS rppd w=0.5e-6 l=5e-6 m=1 b=0
+XLA d qb dn VDD VSS sg13g2_nor2_1
+XLB dn qa d VDD VSS sg13g2_nor2_1
 
 * Hold the DC point where C_int leaves vinv without a DC path. The inductor is
 * open above a few hertz, so the loop gain there is that of the capacitors.
@@ -51,17 +42,17 @@ Vdd VDD 0 {vdd}
 * Break each loop at the OTA's inverting input with a series voltage and a shunt current source
 
 * Transfer: ph2 with b = 0, c = 0 (C_ptat to vinv, C_vbe parked on vg and VSS)
-Xtransfer VDD 0 0 VDD VDD 0 VDD VDD VDD 0 0 VDD 0 VDD net1 ota1 loop_cell
+Xtransfer VDD 0 0 VDD VDD 0 VDD VDD VDD 0 0 VDD 0 VDD 0 net1 ota1 loop_cell
 Vi1 ota1 net1 dc 0 ac 1
 Ii1 0 ota1 dc 0 ac 0
 
 * Hold: ph1 with c = 0 (sampling plates on vg, C_int alone on vinv)
-Xhold VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD 0 VDD net2 ota2 loop_cell
+Xhold VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD 0 VDD VDD net2 ota2 loop_cell
 Vi2 ota2 net2 dc 0 ac 1
 Ii2 0 ota2 dc 0 ac 0
 
 * Reset: ph1 with rst
-Xreset VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD VDD 0 net3 ota3 loop_cell
+Xreset VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD VDD 0 VDD net3 ota3 loop_cell
 Vi3 ota3 net3 dc 0 ac 1
 Ii3 0 ota3 dc 0 ac 0
 

@@ -229,7 +229,7 @@ C {lab_pin.sym} 1020 370 0 1 {name=l87 lab=shift}
 C {lab_pin.sym} 1020 430 0 1 {name=l88 lab=VSS}
 T {about 180 kohm, 0.18 V PTAT on the sinks} 1040 410 0 0 0.2 0.2 {}
 
-T {Compensation, six 50 fF units} 0 1120 0 0 0.3 0.3 {}
+T {Compensation, ten 50 fF units} 0 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC1 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l89 lab=vint}
 C {lab_pin.sym} 0 1230 0 1 {name=l90 lab=VSS}
@@ -248,7 +248,19 @@ C {lab_pin.sym} 600 1230 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 750 1200 0 0 {name=CC6 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1170 0 1 {name=l99 lab=vint}
 C {lab_pin.sym} 750 1230 0 1 {name=l100 lab=VSS}
-T {300 fF holds 55 degrees in hold and reset, transfer crossover stays above 4 MHz} 850 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CC7 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 1 {name=l99a lab=vint}
+C {lab_pin.sym} 900 1230 0 1 {name=l100a lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1050 1200 0 0 {name=CC8 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 1050 1170 0 1 {name=l99b lab=vint}
+C {lab_pin.sym} 1050 1230 0 1 {name=l100b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CC9 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 1 {name=l99c lab=vint}
+C {lab_pin.sym} 1200 1230 0 1 {name=l100c lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1350 1200 0 0 {name=CC10 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 1350 1170 0 1 {name=l99d lab=vint}
+C {lab_pin.sym} 1350 1230 0 1 {name=l100d lab=VSS}
+T {500 fF holds 55 degrees in hold and reset with the real quantizer load, transfer crossover stays above 4 MHz} 1450 1190 0 0 0.2 0.2 {}
 
 T {Wire loads, estimates} 0 1320 0 0 0.3 0.3 {}
 C {capa.sym} 0 1400 0 0 {name=CW1 value=5f m=1}

@@ -1,0 +1,82 @@
+* hs_ctrl phase and select logic
+
+.subckt hs_ctrl VDD VSS clk rst_int chop qa qb clk_q bs sel_a sel_b p_vg p_inv v_vg v_inv
++ v_lo v_hi_n i_nor i_nor_n i_swp i_swp_n rst rst_n
+
+* non-overlapping phases
+* Each phase waits for the other's RC-delayed copy to fall. 50 kOhm and 100 fF give gaps
+* of 3.5 to 6 ns over the corners and keep ph1 at least 3 ns after the rising clk edge.
+xclk_n clk_n clk VDD VSS sg13g2_inv_1
+xph1_raw ph1_raw clk_n ph2_late_n VDD VSS sg13g2_nor2b_1
+xph2_raw ph2_raw clk ph1_late_n VDD VSS sg13g2_nor2b_1
+xph1 ph1 ph1_raw VDD VSS sg13g2_buf_2
+xph2 ph2 ph2_raw VDD VSS sg13g2_buf_2
+xr_ph1 ph1 ph1_rc VSS rppd w=0.5u l=97u b=0 m=1
+xc_ph1 ph1_rc VSS cap_cmim w=8.2u l=8.2u m=1
+xr_ph2 ph2 ph2_rc VSS rppd w=0.5u l=97u b=0 m=1
+xc_ph2 ph2_rc VSS cap_cmim w=8.2u l=8.2u m=1
+xph1_late_n ph1_late_n ph1_rc VDD VSS sg13g2_inv_1
+xph2_late_n ph2_late_n ph2_rc VDD VSS sg13g2_inv_1
+
+* quantizer clock, low in ph2
+xclk_q clk_q ph2 VDD VSS sg13g2_inv_1
+
+* decision latch, set by qa
+xd d qb d_n VDD VSS sg13g2_nor2_1
+xd_n d_n qa d VDD VSS sg13g2_nor2_1
+
+* chop of the previous cycle
+* chop moves just after the rising clk edge, so the flop takes its copy latched in ph1,
+* which holds until 3 ns after the edge and leaves no hold race.
+xc c chop VDD VSS sg13g2_buf_1
+xchop_d chop_d clk swap_early VDD VDD VSS sg13g2_dfrbpq_1
+
+* bit of the cycle
+xb b d chop_d VDD VSS sg13g2_xor2_1
+xb_n b_n b VDD VSS sg13g2_inv_1
+xbs bs b VDD VSS sg13g2_buf_1
+
+* right plate switches
+xp_vg p_vg ph2 b ph1 VDD VSS sg13g2_a21o_1
+xp_inv p_inv ph2 b_n VDD VSS sg13g2_and2_1
+xv_vg v_vg ph2 b_n ph1 VDD VSS sg13g2_a21o_1
+xv_inv v_inv ph2 b VDD VSS sg13g2_and2_1
+
+* left plate switches of C_vbe
+xe e b c VDD VSS sg13g2_xor2_1
+xe_n e_n e VDD VSS sg13g2_inv_1
+xc_n c_n c VDD VSS sg13g2_inv_1
+xv_hi_n v_hi_n ph1 c ph2 e VDD VSS sg13g2_a22oi_1
+xv_lo_n v_lo_n ph1 c_n ph2 e_n VDD VSS sg13g2_a22oi_1
+xv_lo v_lo v_lo_n VDD VSS sg13g2_inv_1
+
+* current steering of QA
+* QA changes current only at the start of a phase, when the right plates of
+* C_ptat sit on vg or vinv. A change in a non-overlap gap, with the right
+* plates floating, let the switch charge pull vbe down by 0.12 V.
+xph1_n ph1_n ph1 VDD VSS sg13g2_inv_1
+xwindow_lo_n window_lo_n clk_n clk_q ph1 VDD VSS sg13g2_a21oi_1
+xwindow_hi_n window_hi_n clk ph1_n ph2 VDD VSS sg13g2_a21oi_1
+xsel_phase sel_phase window_lo_n window_hi_n c VDD VSS sg13g2_mux2_1
+
+* The two selects come from a cross-coupled NOR pair, so they are never high
+* together. Both steering switches of a unit then overlap on, and no unit
+* source is left without a path at an edge.
+xsel_x sel_x b sel_phase VDD VSS sg13g2_nor2_1
+xsel_a sel_a b sel_phase sel_b VDD VSS sg13g2_nor3_1
+xsel_b sel_b sel_x sel_a VDD VSS sg13g2_nor2_1
+
+* integrator reset in ph1 only
+xrst_n rst_n rst_int ph1 VDD VSS sg13g2_nand2_1
+xrst rst rst_n VDD VSS sg13g2_inv_1
+
+* C_int orientation, break before make
+* The early copy of chop opens with ph1 and the late copy with its RC-delayed
+* image, so one pair of switches opens a full RC delay before the other closes.
+xswap_early swap_early c ph1 VDD VSS sg13g2_dlhq_1
+xswap_late swap_late c ph1_late_n VDD VDD VSS sg13g2_dllrq_1
+xi_nor i_nor swap_early swap_late VDD VSS sg13g2_nor2_1
+xi_nor_n i_nor_n i_nor VDD VSS sg13g2_inv_1
+xi_swp i_swp swap_early swap_late VDD VSS sg13g2_and2_1
+xi_swp_n i_swp_n i_swp VDD VSS sg13g2_inv_1
+.ends hs_ctrl
