@@ -26,7 +26,10 @@ XSC VDD VSS vbe vg net vint p_vg p_inv v_vg v_inv v_lo v_hi_n i_nor i_nor_n i_sw
 Vidd VDD vdd_ota 0
 XOTA vdd_ota VSS vbp vbn ota vg vint hs_ota
 
-* Load vint with the quantizer, clocked as in the phase under test, and its latch
+* Load vint with the quantizer and its latch. The quantizer is held in reset in
+* every configuration, because latched its bistable stage stopped the
+* operating point at slow_cold. Its n-well input, the load on vint, is there
+* in both states.
 XQ VDD VSS vbp vint vq clkq qa qb hs_quant
 XRQ clkq_tie clkq VSS rppd w=0.5e-6 l=5e-6 m=1 b=0
 XLA d qb dn VDD VSS sg13g2_nor2_1
@@ -47,14 +50,20 @@ Vi1 ota1 net1 dc 0 ac 1
 Ii1 0 ota1 dc 0 ac 0
 
 * Hold: ph1 with c = 0 (sampling plates on vg, C_int alone on vinv)
-Xhold VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD 0 VDD VDD net2 ota2 loop_cell
+Xhold VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD 0 VDD 0 net2 ota2 loop_cell
 Vi2 ota2 net2 dc 0 ac 1
 Ii2 0 ota2 dc 0 ac 0
 
 * Reset: ph1 with rst
-Xreset VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD VDD 0 VDD net3 ota3 loop_cell
+Xreset VDD 0 VDD 0 VDD 0 VDD VDD VDD 0 0 VDD VDD 0 0 net3 ota3 loop_cell
 Vi3 ota3 net3 dc 0 ac 1
 Ii3 0 ota3 dc 0 ac 0
+
+* Guide the operating point to the running state of each bias core, which
+* also has a zero-current solution in a DC analysis
+.nodeset v(xtransfer.xbias.g)={vdd-0.35} v(xtransfer.vbn)=0.3
+.nodeset v(xhold.xbias.g)={vdd-0.35} v(xhold.vbn)=0.3
+.nodeset v(xreset.xbias.g)={vdd-0.35} v(xreset.vbn)=0.3
 
 .control
 set noaskquit

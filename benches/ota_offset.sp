@@ -30,6 +30,10 @@ XRQ 0 clkq 0 rppd w=0.5e-6 l=5e-6 m=1 b=0
 XLA d qb dn VDD 0 sg13g2_nor2_1
 XLB dn qa d VDD 0 sg13g2_nor2_1
 
+* Guide the operating point to the running state of the bias core, which
+* also has a zero-current solution in a DC analysis
+.nodeset v(xbias.g)={vdd-0.35} v(vbn)=0.3
+
 .control
 set noaskquit
 echo "ota_offset: operating point"

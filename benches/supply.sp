@@ -2,9 +2,10 @@
 .include spice/hatsense.spice
 .include spice/hs_ctrl.spice
 .include benches/macro_drive.spice
-* Keep steps at 5 ns or less. With 20 ns steps between edges the transient
-* stopped on "timestep too small" at a later edge.
-.option method=gear reltol=1e-3 rshunt=1e12
+* Integrate with backward Euler (gear, first order) and steps of 1 ns or less.
+* Second-order gear and longer steps stopped on "timestep too small" a few ns
+* after a clock edge, and minbreak keeps the clock's breakpoints apart.
+.option method=gear maxord=1 reltol=1e-3 rshunt=1e12 minbreak=1e-12 itl4=100
 
 * The drivers and the load have their own supply, so only the macro is measured
 vdd VDD 0 {vdd}
@@ -14,8 +15,12 @@ xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs hatsense
 xload bs_q bs_qn clk_n bs VDRV VDRV 0 sg13g2_dfrbp_1
 xclkn clk_n clk VDRV 0 sg13g2_inv_1
 
+* Guide the operating point to the running state of the bias core, which
+* also has a zero-current solution in a DC analysis
+.nodeset v(xdut.xbias.g)={vdd-0.35} v(xdut.vbn)=0.3
+
 .control
-tran 5n 25u 0 5n
+tran 5n 25u 0 1n
 meas tran idd_avg avg i(vdd) from=5u to=25u
 if length(idd_avg) = 1
   let idd_ua = -1e6 * idd_avg

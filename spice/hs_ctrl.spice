@@ -15,8 +15,15 @@ xr_ph1 ph1 ph1_rc VSS rppd w=0.5u l=97u b=0 m=1
 xc_ph1 ph1_rc VSS cap_cmim w=8.2u l=8.2u m=1
 xr_ph2 ph2 ph2_rc VSS rppd w=0.5u l=97u b=0 m=1
 xc_ph2 ph2_rc VSS cap_cmim w=8.2u l=8.2u m=1
-xph1_late_n ph1_late_n ph1_rc VDD VSS sg13g2_inv_1
-xph2_late_n ph2_late_n ph2_rc VDD VSS sg13g2_inv_1
+* Square up each RC node with three inverters before it clocks a gate or a
+* latch. A single inverter left a slow edge on ph1_late_n, across which the
+* swap latch fought itself and the transient stopped on "timestep too small".
+xph1_sq1 ph1_sq1 ph1_rc VDD VSS sg13g2_inv_1
+xph1_sq2 ph1_sq2 ph1_sq1 VDD VSS sg13g2_inv_1
+xph1_late_n ph1_late_n ph1_sq2 VDD VSS sg13g2_inv_1
+xph2_sq1 ph2_sq1 ph2_rc VDD VSS sg13g2_inv_1
+xph2_sq2 ph2_sq2 ph2_sq1 VDD VSS sg13g2_inv_1
+xph2_late_n ph2_late_n ph2_sq2 VDD VSS sg13g2_inv_1
 
 * quantizer clock, low in ph2
 xclk_q clk_q ph2 VDD VSS sg13g2_inv_1
