@@ -4,9 +4,7 @@ ctrl_check: hs_ctrl phases, gaps and select equations
 
 * supply and bias
 vsup VDD 0 {vdd}
-* The PMOS unit of hs_bias carries a PTAT 1 uA (27 C)
-bbias vbp 0 i=1u*(temper+273.15)/300.15
-xunit vbp vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
+xbias VDD 0 vg vq vbp vbn hs_bias
 * bias line across the macro, wire load (estimate)
 cbias vbp VDD 100f
 

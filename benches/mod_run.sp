@@ -2,7 +2,7 @@
 .include spice/hatsense.spice
 .include spice/hs_ctrl.spice
 .include benches/macro_drive.spice
-* Integrate with backward Euler (gear, first order) and steps of 1 ns or less.
+* Integrate with backward Euler (gear, first order) and steps of 2 ns or less.
 * Second-order gear and longer steps stopped on "timestep too small" a few ns
 * after a clock edge, and minbreak keeps the clock's breakpoints apart.
 .option method=gear maxord=1 reltol=1e-3 rshunt=1e12 minbreak=1e-12 itl4=100
@@ -22,7 +22,7 @@ xclkn clk_n clk VDD 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 200.6u 0 1n
+tran 5n 200.6u 0 2n
 wrdata mod_run.txt v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop)
 .endc
 .end

@@ -2,7 +2,7 @@
 .include spice/hatsense.spice
 .include spice/hs_ctrl.spice
 .include benches/macro_drive.spice
-* Integrate with backward Euler (gear, first order) and steps of 1 ns or less.
+* Integrate with backward Euler (gear, first order) and steps of 2 ns or less.
 * Second-order gear and longer steps stopped on "timestep too small" a few ns
 * after a clock edge, and minbreak keeps the clock's breakpoints apart.
 .option method=gear maxord=1 reltol=1e-3 rshunt=1e12 minbreak=1e-12 itl4=100
@@ -20,7 +20,7 @@ xclkn clk_n clk VDRV 0 sg13g2_inv_1
 .nodeset v(xdut.xbias.g)={vdd-0.35} v(xdut.vbn)=0.3
 
 .control
-tran 5n 25u 0 1n
+tran 5n 25u 0 2n
 meas tran idd_avg avg i(vdd) from=5u to=25u
 if length(idd_avg) = 1
   let idd_ua = -1e6 * idd_avg

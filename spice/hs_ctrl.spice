@@ -4,16 +4,21 @@
 + v_lo v_hi_n i_nor i_nor_n i_swp i_swp_n rst rst_n
 
 * non-overlapping phases
-* Each phase waits for the other's RC-delayed copy to fall. 50 kOhm and 100 fF give gaps
-* of 3.5 to 6 ns over the corners and keep ph1 at least 3 ns after the rising clk edge.
+* Each phase waits for the other's RC-delayed copy to fall. About 45 kOhm and 100 fF
+* keep ph1 at least 3 ns after the rising clk edge.
 xclk_n clk_n clk VDD VSS sg13g2_inv_1
 xph1_raw ph1_raw clk_n ph2_late_n VDD VSS sg13g2_nor2b_1
 xph2_raw ph2_raw clk ph1_late_n VDD VSS sg13g2_nor2b_1
 xph1 ph1 ph1_raw VDD VSS sg13g2_buf_2
 xph2 ph2 ph2_raw VDD VSS sg13g2_buf_2
-xr_ph1 ph1 ph1_rc VSS rppd w=0.5u l=97u b=0 m=1
+* The resistor of each RC is an always-on transmission gate of long devices,
+* about 45 kOhm. An rppd there, with the full swing across it at every edge,
+* stopped whole-circuit transients on "timestep too small".
+xr_ph1n ph1 VDD ph1_rc VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
+xr_ph1p ph1 VSS ph1_rc VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 m=1
 xc_ph1 ph1_rc VSS cap_cmim w=8.2u l=8.2u m=1
-xr_ph2 ph2 ph2_rc VSS rppd w=0.5u l=97u b=0 m=1
+xr_ph2n ph2 VDD ph2_rc VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
+xr_ph2p ph2 VSS ph2_rc VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 m=1
 xc_ph2 ph2_rc VSS cap_cmim w=8.2u l=8.2u m=1
 * Square up each RC node with three inverters before it clocks a gate or a
 * latch. A single inverter left a slow edge on ph1_late_n, across which the
@@ -58,12 +63,13 @@ xv_lo_n v_lo_n ph1 c_n ph2 e_n VDD VSS sg13g2_a22oi_1
 xv_lo v_lo v_lo_n VDD VSS sg13g2_inv_1
 
 * current steering of QA
-* QA changes current only at the start of a phase, when the right plates of
-* C_ptat sit on vg or vinv. A change in a non-overlap gap, with the right
-* plates floating, let the switch charge pull vbe down by 0.12 V.
-xph1_n ph1_n ph1 VDD VSS sg13g2_inv_1
-xwindow_lo_n window_lo_n clk_n clk_q ph1 VDD VSS sg13g2_a21oi_1
-xwindow_hi_n window_hi_n clk ph1_n ph2 VDD VSS sg13g2_a21oi_1
+* QA changes current one RC delay after a phase has started, when the right
+* plates of C_ptat sit on vg or vinv and the plate switches have settled. A
+* change in a non-overlap gap, with the right plates floating, let the switch
+* charge pull vbe down by 0.12 V, and a change at the phase edge itself
+* stopped whole-circuit transients on "timestep too small" in QA.
+xwindow_lo_n window_lo_n clk_n ph2_late_n ph1_sq2 VDD VSS sg13g2_a21oi_1
+xwindow_hi_n window_hi_n clk ph1_late_n ph2_sq2 VDD VSS sg13g2_a21oi_1
 xsel_phase sel_phase window_lo_n window_hi_n c VDD VSS sg13g2_mux2_1
 
 * The two selects come from a cross-coupled NOR pair, so they are never high

@@ -218,3 +218,16 @@ C {capa.sym} 3300 520 0 0 {name=CW2 m=1 value=20f}
 C {lab_pin.sym} 3300 490 0 1 {name=l116 lab=vbp}
 C {lab_pin.sym} 3300 550 0 1 {name=l117 lab=VSS}
 T {estimate, vbp line to the other blocks} 3320 510 0 0 0.2 0.2 {}
+
+T {bias line decoupling} 3700 300 0 0 0.3 0.3 {}
+T {The quantizer tail and the switched loads kick vbp and vbn through their
+gate-drain capacitance at every clock edge. 0.5 pF on each line holds them
+(both lines stopped a whole-circuit transient before they were decoupled).} 3700 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 460 0 0 {name=CDP model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 430 0 1 {name=l118 lab=vbp}
+C {lab_pin.sym} 3700 490 0 1 {name=l119 lab=VDD}
+T {0.5 pF to VDD, the source of every vbp device} 3720 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 620 0 0 {name=CDN model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 590 0 1 {name=l120 lab=vbn}
+C {lab_pin.sym} 3700 650 0 1 {name=l121 lab=VSS}
+T {0.5 pF to VSS, the source of every vbn device} 3720 630 0 0 0.2 0.2 {}

@@ -25,11 +25,17 @@ level shifter. The macro runs from a 1 MHz clock at 1.08 V to 1.32 V over
 
 ## State of the design
 
-The five analog leaves and hs_ctrl are built as first-cut schematics and the
-whole macro converts at transistor level. The decimation logic (hs_decim),
-the real-number model, the layout of hs_quant and hs_ota and the datasheet
-are not built yet. signoff/pending lists every row and part that is not met
-or not built, with its reason.
+The five analog leaves and hs_ctrl are built as first-cut schematics, and the
+whole macro converts at transistor level in ngspice. The decimation logic
+(hs_decim), the real-number model, the layout of hs_quant and hs_ota and the
+datasheet are not built yet. signoff/pending lists every row and part that is
+not met or not built, with its reason, and CI prints it.
+
+Whole-circuit transients of the macro are fragile in ngspice on this kit.
+They stop now and then with "timestep too small" in the npn13G2 model a few
+nanoseconds after a clock edge, so a 200-cycle record does not always reach
+its end. The notes in doc/failures/ record each cause found so far and its
+fix. A run that stops gives no figure, and its row stays in signoff/pending.
 
 ## Results
 
