@@ -27,6 +27,13 @@ set wr_vecnames
 foreach celsius -40 0 40 85 125
   option temp=$celsius
   tran 5n 60.6u 0 2n
+
+  * stop at the first temperature whose transient ended early
+  let end_time = time[length(time) - 1]
+  if end_time < 60.5u
+    echo "mod_sweep: transient at $celsius C stopped early"
+    quit 1
+  end
   wrdata sweep_{$celsius}.txt v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop)
   destroy all
 end

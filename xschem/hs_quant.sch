@@ -108,18 +108,18 @@ C {lab_pin.sym} 420 720 0 1 {name=l48 lab=VDD}
 T {twice the NMOS width for equal edges} 440 760 0 0 0.2 0.2 {}
 
 T {restore stage, precharged high while clk_q is low} 0 840 0 0 0.3 0.3 {}
-T {Each pull-down has its source on the opposite regenerating node, so it conducts only once the latch has split dp and dn, and both nodes rising together leave sp and sn high. The stage draws no static current, and its edges are sharp because nothing fights the pull-down but a weak keeper.} 0 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=MSP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Only the winning node discharges its side, so the stage draws no static current. Its pull-down is made far weaker than the latch so that both nodes rising together before the latch splits them barely move sp and sn.} 0 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 980 0 0 {name=MSP l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 950 0 1 {name=l49 lab=sp}
 C {lab_pin.sym} 80 980 0 0 {name=l50 lab=dp}
-C {lab_pin.sym} 120 1010 0 1 {name=l51 lab=dn}
+C {lab_pin.sym} 120 1010 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l52 lab=VSS}
-T {W/L 1, L 1 um for a low threshold, sees at most the tail voltage (0.25 V at ff, 125 C)} 140 1020 0 0 0.2 0.2 {}
+T {W/L 0.15 against 4 in the latch, long for a low threshold at 0.25 V (ff, 125 C)} 140 1020 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 980 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 980 0 0 {name=MSN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 950 0 1 {name=l53 lab=sn}
 C {lab_pin.sym} 380 980 0 0 {name=l54 lab=dn}
-C {lab_pin.sym} 420 1010 0 1 {name=l55 lab=dp}
+C {lab_pin.sym} 420 1010 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 980 0 1 {name=l56 lab=VSS}
 T {matched to MSP} 440 1020 0 0 0.2 0.2 {}
 
