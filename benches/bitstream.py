@@ -45,9 +45,12 @@ def load(path, names):
         if key not in columns:
             raise WaveformError(f"{path}: no column {name}")
         result[name] = data[:, columns[key]]
-    if np.any(np.diff(result["time"]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
-    return result
+    # Drop repeated time points, which ngspice writes at breakpoints
+    step = np.diff(result["time"])
+    if np.any(step < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    keep = np.concatenate([step > 0, [True]])
+    return {name: values[keep] for name, values in result.items()}
 
 
 def crossings(time, value, level, rising):

@@ -25,7 +25,7 @@ Results name the run that made them and are schematic figures unless stated.
        NMOS cross-coupled pair pulls down, a skewed inverter restores swing,
        and the threshold comes from its own follower vq.
      - quant_decide forward_bias_mv (row quantizer_forward_bias), mod_run at
-       fast_hot. RESULT_R1
+       fast_hot. Worst forward bias 161 mV at slow_cold, -40 C (limit 400 mV), no wrong decision at any corner or common mode, including 0.2 V. mod_run at fast_hot has no figure yet (see R10).
    * - R2
      - The integrator residue carries across the chop flip while every charge
        changes sign, so the two halves' residues add, up to 1.5 counts.
@@ -33,21 +33,21 @@ Results name the run that made them and are schematic figures unless stated.
      - C_int is swapped end for end in ph1 of the flip cycle, and bs uses chop
        registered on the rising edge, so the decision latched before the swap
        keeps its old sign.
-     - mod_run count_error (row modulator_count). RESULT_R2
+     - mod_run count_error (row modulator_count). slow_cold: count 59 against 200 mu = 59.43, count_error 0.43 (limit 3). tt and fast_hot stopped on "timestep too small" before cycle 200 in the sign-off run. An earlier run at tt, before the last changes to hs_ctrl and hs_bias, gave count 77 against 76.79 (count_error 0.21).
    * - R3
      - A reset switch that follows rst_int for all of cycle 0 throws away the
        charge of cycle 0's ph2 while its bit is counted.
      - medium
      - hs_ctrl closes the reset switch on rst_int AND ph1 only.
      - mod_run count_error. The logic_bench edge check is not built yet
-       (hs_decim). RESULT_R3
+       (hs_decim). Covered by the same mod_run figure.
    * - R4
      - The OTA's phase margin was sized for the transfer phase only. In ph1
        hold the feedback factor is near 0.9 and in reset it is 1.
      - medium
      - ota_loop breaks the loop in the transfer, hold and reset
        configurations and reports the lowest gain and margin.
-     - ota_loop (rows ota_dc_gain, ota_phase_margin). RESULT_R4
+     - ota_loop (rows ota_dc_gain, ota_phase_margin). Lowest gain 63.4 dB (fast_hot), lowest margin 58.1 degrees (fast_hot, reset configuration). Met at every corner.
    * - R5
      - A start-up bench timed against its own final value passes a stuck bias.
      - high
@@ -55,7 +55,7 @@ Results name the run that made them and are schematic figures unless stated.
        when the final current is within 20 % of n VT ln 8 / R for the
        corner's own resistor and n, and the start-up branch carries under 1 %.
      - bias_startup (row bias_startup) and the planted fault that leaves the
-       start-up device unconnected. RESULT_R5
+       start-up device unconnected. start_us 0.11 to 0.27 us at the three corners with the final current within 5 % of n VT ln 8 / R. The planted fault is run by sign-off at every corner.
    * - R6
      - The first conversion after power-up runs before the bias has started.
      - medium
@@ -71,21 +71,21 @@ Results name the run that made them and are schematic figures unless stated.
      - A trim of 0.70 to 1.33 clips against the kit's spread of IC and rppd.
      - medium
      - Widened again by S3 to 0.454 to 2.14.
-     - Trim sweep of hs_frontend at tt. RESULT_R8 The model's trim search at
+     - Trim sweep of hs_frontend at tt. Measured at tt over all 64 codes: 0.452 to 2.136, monotonic, steps of 2.2 % to 2.9 %, worst code 0.72 % off its target. The model's trim search at
        the crossed corners is not built yet.
    * - R9
      - alpha and the error budget were off, alpha is near 7.5.
      - medium
      - C_ptat is 15 units and C_vbe 2, so alpha is 7.5.
      - The model's fine_error_c, not built yet. mod_sweep (row
-       modulator_monotonic). RESULT_R9
+       modulator_monotonic). mod_sweep has no figure yet (see R10).
    * - R10
      - Delay-cell chains for the non-overlap gaps would make every
        whole-circuit run too slow for CI.
      - medium
      - The gaps come from an RC of rppd and cap_cmim with a few gates.
      - 20-cycle timing run of the macro at each corner, in
-       doc/timing.rst. RESULT_R10
+       doc/timing.rst. Worst forward bias 161 mV at slow_cold, -40 C (limit 400 mV), no wrong decision at any corner or common mode, including 0.2 V. mod_run at fast_hot has no figure yet (see R10).0
    * - S1
      - A range change during a conversion lets the counter end at the new N
        with chop never flipped, so the code reads about 19 C low.
@@ -98,12 +98,12 @@ Results name the run that made them and are schematic figures unless stated.
        trim removes only at 27 C, about 1.4 C for 8 mV.
      - medium
      - A project row bounds the OTA offset at 3 mV, 3 sigma.
-     - ota_offset (row ota_offset, 30 samples at tt). RESULT_S2 The model
+     - ota_offset (row ota_offset, 30 samples at tt). 3.4 mV at 3 sigma (1.08 mV sigma), over the bound, listed in signoff/pending. The model
        run with that offset in both signs is not built yet.
    * - S3
      - Process spread alone uses the whole 0.62 to 1.60 trim, leaving nothing
        for mismatch at the crossed corners.
      - medium
      - Trim steps of 2.5 %, scale 1.025^(code-32) from 0.454 to 2.14.
-     - Trim sweep of hs_frontend at tt. RESULT_S3 The model's trim at the
+     - Trim sweep of hs_frontend at tt. As R8. The model's trim at the
        crossed corners with 3-sigma ratio and bias errors is not built yet.

@@ -109,3 +109,24 @@ def test_short_record_fails(tmp_path):
     write_wave(tmp_path / "short.txt", 5, [1, 0, 1, 0, 1])
     with pytest.raises(bitstream.WaveformError):
         bitstream.measure(str(tmp_path / "short.txt"), 10)
+
+
+def test_repeated_time_points_are_dropped(tmp_path):
+    print("a record with a repeated breakpoint time must still count")
+    bits = [1, 0, 0, 1, 0, 1, 0, 0, 1, 0]
+    write_wave(tmp_path / "rep.txt", 10, bits)
+    lines = (tmp_path / "rep.txt").read_text().splitlines()
+    lines.insert(200, lines[199])
+    (tmp_path / "rep.txt").write_text("\n".join(lines) + "\n")
+    count, _, _ = bitstream.measure(str(tmp_path / "rep.txt"), 10)
+    assert count == 4
+
+
+def test_time_running_backwards_fails(tmp_path):
+    print("a record whose time runs backwards must fail")
+    write_wave(tmp_path / "back.txt", 10, [1] * 10)
+    lines = (tmp_path / "back.txt").read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    (tmp_path / "back.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(bitstream.WaveformError):
+        bitstream.measure(str(tmp_path / "back.txt"), 10)

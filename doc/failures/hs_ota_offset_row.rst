@@ -14,6 +14,6 @@ ota_loop at every corner (schematic):
 - 8u/4u: 2.89 mV at 3 sigma, phase margin 48.7 degrees at fast_hot, and the
   slow_cold operating point no longer converged.
 
-Both were backed out. The row stays in signoff/pending with 3.4 mV. A third
+Both were backed out. With the bias lines decoupled later, the sign-off run gives 3.16 mV at 3 sigma, and the row stays in signoff/pending. A third
 attempt must move the mirror pole as well, for example with a cascoded
 mirror whose gate node is driven from a low impedance.

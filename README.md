@@ -39,7 +39,29 @@ fix. A run that stops gives no figure, and its row stays in signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run `signoff run signoff/hatsense.toml` of this
+commit, all on schematics (no layout is drawn yet). Mismatch rows use 30
+fixed-seed samples at tt. A dash means the corner is not one of the row's.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+| --- | --- | --- | --- | --- | --- |
+| quantizer_decision, wrong decisions at 1.08 V, -40 and 125 C | 0 | 0 | 0 | 0 | met |
+| quantizer_forward_bias, mV | at most 400 | 127 | 161 | 91 | met |
+| quantizer_decision_low_cm (stretch), wrong decisions at 0.2 V | 0 | 0 | 0 | 0 | met |
+| quantizer_offset, mV sigma | at most 20 | 6.86 | - | - | met |
+| current_ratio_error, % sigma at 1.08 V, -40 C | at most 0.6 | 0.370 | - | - | met |
+| ota_dc_gain, dB | at least 55 | 67.4 | 69.2 | 63.4 | met |
+| ota_phase_margin, degrees | at least 55 | 60.6 | 63.0 | 58.1 | met |
+| bias_startup, us | at most 20 | 0.114 | 0.271 | 0.141 | met, and the start-up fault is caught |
+| supply_current, uA at 1.2 V, 27 C | at most 40 | 37.5 | - | - | met |
+| modulator_count, counts | at most 3 | no figure | 0.43 | no figure | pending: tt and fast_hot stop on "timestep too small" |
+| modulator_monotonic, counts | at least 1 | no figure | - | - | pending: mod_sweep stops on "timestep too small" |
+| ota_offset (the project's own), mV at 3 sigma | at most 3 | 3.16 | - | - | pending |
+| ctrl_selects (the project's own), wrong select values | 0 | 0 | 0 | 0 | met |
+| model, fine, coarse and logic rows | | | | | pending: not built yet |
+
+At slow_cold the 200-cycle mod_run counts 59 ones against 200 times
+mu = 0.2971 from the same run's VBE (753.0 mV) and delta-VBE (42.44 mV).
 
 ## Commands
 
@@ -54,7 +76,8 @@ of the checkout:
 
 `.ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest), runs
 `make test`, then `signoff run` on every configuration in signoff/, and prints
-signoff/pending. CI_TIME
+signoff/pending. On 8 cores the sign-off run took 30 minutes, most of it in the three
+mod_run corners, which share the cores with the other benches.
 
 ## Sign-off
 
