@@ -26,7 +26,8 @@ level shifter. The macro runs from a 1 MHz clock at 1.08 V to 1.32 V over
 ## State of the design
 
 The five analog leaves and hs_ctrl are built as first-cut schematics, and the
-whole macro converts at transistor level in ngspice. The decimation logic
+whole macro converts at transistor level in ngspice (200 cycles at slow_cold
+in the sign-off run). The decimation logic
 (hs_decim), the real-number model, the layout of hs_quant and hs_ota and the
 datasheet are not built yet. signoff/pending lists every row and part that is
 not met or not built, with its reason, and CI prints it.
