@@ -77,7 +77,7 @@ of the checkout:
 
 `.ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest), runs
 `make test`, then `signoff run` on every configuration in signoff/, and prints
-signoff/pending. On 8 cores the sign-off run took 30 minutes, most of it in the three
+signoff/pending. On 8 cores the whole of .ci/run took 28 minutes, most of it in the three
 mod_run corners, which share the cores with the other benches.
 
 ## Sign-off
