@@ -71,7 +71,7 @@ Results name the run that made them and are schematic figures unless stated.
      - A trim of 0.70 to 1.33 clips against the kit's spread of IC and rppd.
      - medium
      - Widened again by S3 to 0.454 to 2.14.
-     - Trim sweep of hs_frontend at tt. Measured at tt over all 64 codes: 0.452 to 2.136, monotonic, steps of 2.2 % to 2.9 %, worst code 0.72 % off its target. The model's trim search at
+     - Trim sweep of hs_frontend at tt. Trim sweep of the hs_frontend netlist at tt over all 64 codes, run once outside signoff (schematic): 0.452 to 2.136, monotonic, steps of 2.2 % to 2.9 %, worst code 0.72 % off its target. The model's trim search at
        the crossed corners is not built yet.
    * - R9
      - alpha and the error budget were off, alpha is near 7.5.

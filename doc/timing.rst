@@ -12,16 +12,16 @@ on the schematic netlists, with other runs sharing the 8 cores.
    * - Run
      - Settings
      - Time a clock cycle
-   * - 3-cycle transient, tt, before the record lengths were set
+   * - 3-cycle transient, tt, a design run outside signoff before the record lengths were set
      - gear, reltol 1e-4, abstol 1e-13, vntol 1e-7
      - 6.6 s
-   * - 3-cycle transient, tt
+   * - 3-cycle transient, tt, a design run outside signoff
      - gear, reltol 1e-3
      - 2.7 s
-   * - mod_run, 200 cycles, tt
+   * - mod_run, 200 cycles, tt, signoff sim of an earlier netlist
      - backward Euler, reltol 1e-3, steps up to 5 ns
      - 7.9 s
-   * - mod_run, 200 cycles, fast_hot
+   * - mod_run, 200 cycles, fast_hot, a design run outside signoff
      - gear, reltol 1e-3, trtol 20, steps up to 5 ns
      - 1.9 s
    * - supply, 25 cycles, tt, sign-off run
