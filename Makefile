@@ -3,13 +3,15 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := hs_bias hs_frontend hs_scnet hs_ota hs_quant
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
+DRIVES := build/drive_mod_run.spice build/drive_mod_sweep.spice build/drive_supply.spice \
+    build/clock_ctrl.spice build/drive_compare.spice
 XSCHEM_HOME := build/xschem_home
 
-.PHONY: all netlists test conversion signoff clean
+.PHONY: all netlists test conversion signoff settings clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRIVES)
 
 # Netlist one leaf as a subcircuit. xschem comments out the top .subckt and
 # .ends lines unless in LVS mode, whose device lines do not simulate, so
@@ -24,6 +26,22 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
+# Whole-macro drivers, written by benches/drive.py
+build/drive_mod_run.spice: benches/drive.py | build
+	python3 $< --cycles 200 --flip 100 --out $@
+
+build/drive_mod_sweep.spice: benches/drive.py | build
+	python3 $< --cycles 60 --flip 30 --out $@
+
+build/drive_supply.spice: benches/drive.py | build
+	python3 $< --cycles 25 --out $@
+
+build/drive_compare.spice: benches/drive.py | build
+	python3 $< --cycles 30 --out $@
+
+build/clock_ctrl.spice: benches/drive.py | build
+	python3 $< --clock-only --cycles 26 --first-edge 1 --out $@
+
 test: netlists
 	python3 -m pytest -q tests
 
@@ -33,6 +51,10 @@ conversion: netlists
 
 signoff: netlists
 	signoff run signoff/hatsense.toml
+
+# Compare the first 30 cycles at tt with a reltol 1e-4, 0.5 ns step reference
+settings: netlists
+	signoff sim sweeps/settings.toml settings_check --corner tt --out build/settings
 
 clean:
 	rm -rf build

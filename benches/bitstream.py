@@ -64,13 +64,13 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample_bits(time, clock, bits, cycles):
-    """Bits sampled on the first falling clock edges, as the decimation logic does."""
+def sample_bits(time, clock, bits, cycles, skip=0):
+    """Bits sampled on the falling clock edges after the first skip, as the decimation logic does."""
     level = 0.5 * (clock.max() + clock.min())
     edges = crossings(time, clock, level, rising=False)
-    if len(edges) < cycles:
-        raise WaveformError(f"{len(edges)} falling clock edges, {cycles} needed")
-    sampled = np.interp(edges[:cycles], time, bits)
+    if len(edges) < skip + cycles:
+        raise WaveformError(f"{len(edges)} falling clock edges, {skip + cycles} needed")
+    sampled = np.interp(edges[skip:skip + cycles], time, bits)
     return (sampled > level).astype(int)
 
 
@@ -104,17 +104,19 @@ def smallest_rise(counts):
     return int(np.min(np.diff(np.asarray(counts))))
 
 
-def measure(path, cycles):
+def measure(path, cycles, skip=0):
     wave = load(path, ["v(clk)", "v(bs)", "v(xdut.vbe)", "v(xdut.sel_a)"])
-    bits = sample_bits(wave["time"], wave["v(clk)"], wave["v(bs)"], cycles)
+    bits = sample_bits(wave["time"], wave["v(clk)"], wave["v(bs)"], cycles, skip)
     vbe_one, vbe_high = bipolar_levels(wave["time"], wave["v(clk)"], wave["v(xdut.vbe)"],
-                                       wave["v(xdut.sel_a)"])
+                                       wave["v(xdut.sel_a)"], skip + 2)
     return int(bits.sum()), vbe_one, vbe_high
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count a hatsense bitstream.")
     parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--skip", type=int, default=0,
+                        help="clock cycles before the conversion's first bit")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--sweep", nargs="+", metavar="TAG=FILE",
                         help="count several runs in rising temperature")
@@ -127,7 +129,7 @@ def main(argv=None):
             for item in args.sweep:
                 tag, _, name = item.partition("=")
                 print(f"counting {name}", file=sys.stderr)
-                count, vbe_one, vbe_high = measure(os.path.join(args.dir, name), args.cycles)
+                count, vbe_one, vbe_high = measure(os.path.join(args.dir, name), args.cycles, args.skip)
                 counts.append(count)
                 print(f"count_{tag} = {count}")
                 print(f"mu_{tag} = {density(vbe_one, vbe_high):.5f}")
@@ -136,7 +138,7 @@ def main(argv=None):
             if not args.file:
                 parser.error("a file or --sweep is needed")
             print(f"counting {args.file}", file=sys.stderr)
-            count, vbe_one, vbe_high = measure(os.path.join(args.dir, args.file), args.cycles)
+            count, vbe_one, vbe_high = measure(os.path.join(args.dir, args.file), args.cycles, args.skip)
             mu = density(vbe_one, vbe_high)
             print(f"count = {count}")
             print(f"mu = {mu:.5f}")

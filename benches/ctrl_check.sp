@@ -9,8 +9,10 @@ xbias VDD 0 vg vq vbp vbn hs_bias
 cbias vbp VDD 100f
 
 * clock, 1 MHz, rising at every whole microsecond from 1 us
-vclk clk_src 0 pulse({vdd} 0 1u 0.2n 0.2n 500n 1u)
-xclk clk clk_src VDD 0 sg13g2_inv_1
+* Every edge is listed in a PWL with a breakpoint grid after it. A periodic
+* pulse source dropped edge breakpoints and stopped the run at tt.
+.include build/clock_ctrl.spice
+xclock VDD 0 clk clock_drive
 
 * chop high in cycles 10 to 17, rst_int high in cycles 2 and 12, both 0.5 ns after the edge
 vchop chop_src 0 pwl(0 {vdd} 10.0004u {vdd} 10.0006u 0 18.0004u 0 18.0006u {vdd})
@@ -101,22 +103,55 @@ meas tran nor_rise when v(i_nor)=$&half td=17.9u rise=1
 meas tran quant_current avg i(vquant) from=2u to=26u
 meas tran ctrl_current avg i(vctrl) from=2u to=26u
 
-* count overlaps of switches that must never be on together
+* count overlaps of switches that must never be on together, from cycle 2 on
+* At time zero the operating point can leave the bit latch balanced, which is no overlap.
+let running = time ge 2u
 let overlaps = 0
-if vecmax(v(xdut.ph1)*v(xdut.ph2)) > quarter
+if vecmax(running*v(xdut.ph1)*v(xdut.ph2)) > quarter
+  echo "overlap of ph1 and ph2"
   let overlaps = overlaps + 1
 end
-if vecmax(v(i_nor)*v(i_swp)) > quarter
+if vecmax(running*v(i_nor)*v(i_swp)) > quarter
+  echo "overlap of i_nor and i_swp"
+  let overlaps = overlaps + 1
+end
+if vecmax(running*v(p_vg)*v(p_inv)) > quarter
+  echo "overlap of p_vg and p_inv"
+  let overlaps = overlaps + 1
+end
+if vecmax(running*v(v_vg)*v(v_inv)) > quarter
+  echo "overlap of v_vg and v_inv"
+  let overlaps = overlaps + 1
+end
+if vecmax(running*v(v_lo)*(supply - v(v_hi_n))) > quarter
+  echo "overlap of v_lo and v_hi_n"
   let overlaps = overlaps + 1
 end
 if vecmax(v(p_vg)*v(p_inv)) > quarter
-  let overlaps = overlaps + 1
+  echo "note: p_vg and p_inv overlap before cycle 2"
 end
-if vecmax(v(v_vg)*v(v_inv)) > quarter
-  let overlaps = overlaps + 1
-end
-if vecmax(v(v_lo)*(supply - v(v_hi_n))) > quarter
-  let overlaps = overlaps + 1
+
+* count extra select changes, every half cycle from cycle 2 on may hold one
+echo "counting select changes"
+let points = length(time)
+let extra_changes = 0
+let window = floor(time[1,points-1]/500n)
+let moved_a = abs((v(sel_a)[1,points-1] gt half) - (v(sel_a)[0,points-2] gt half))
+let moved_b = abs((v(sel_b)[1,points-1] gt half) - (v(sel_b)[0,points-2] gt half))
+let w = 4
+while w < 52
+  let inside = window eq w
+  let changes_a = mean(moved_a*inside)*length(inside)
+  let changes_b = mean(moved_b*inside)*length(inside)
+  if changes_a > 1
+    echo "half cycle $&w: sel_a changed $&changes_a times"
+    let extra_changes = extra_changes + changes_a - 1
+  end
+  if changes_b > 1
+    echo "half cycle $&w: sel_b changed $&changes_b times"
+    let extra_changes = extra_changes + changes_b - 1
+  end
+  let w = w + 1
 end
 
 * find the last bs transition after each rising clk edge
@@ -289,6 +324,7 @@ echo "bs_valid_ns = $&bs_valid_ns"
 echo "select_checks = $&tran2.checks"
 echo "wrong_selects = $&wrong_selects"
 echo "overlaps = $&overlaps"
+echo "select_extra_changes = $&tran1.extra_changes"
 let quant_ua = -1e6*quant_current
 let ctrl_ua = -1e6*ctrl_current
 echo "quant_ua = $&quant_ua"

@@ -33,20 +33,37 @@ xph2_late_n ph2_late_n ph2_sq2 VDD VSS sg13g2_inv_1
 * quantizer clock, low in ph2
 xclk_q clk_q ph2 VDD VSS sg13g2_inv_1
 
-* decision latch, set by qa
-xd d qb d_n VDD VSS sg13g2_nor2_1
-xd_n d_n qa d VDD VSS sg13g2_nor2_1
+* chop, taken in only once ph2 has ended
+* chop moves just after the rising clk edge, about when ph2 falls. Used as it
+* came, a change a few tenths of a ns early flipped the C_vbe plate switches
+* in ph2 and shorted vbe to VSS through them. The latch is open from the fall
+* of ph2 to the falling clk edge, so c moves only in the gap before ph1.
+xc_gate c_gate ph2 clk_n VDD VSS sg13g2_nor2_1
+xc c chop c_gate VDD VSS sg13g2_dlhq_1
 
-* chop of the previous cycle
-* chop moves just after the rising clk edge, so the flop takes its copy latched in ph1,
-* which holds until 3 ns after the edge and leaves no hold race.
-xc c chop VDD VSS sg13g2_buf_1
-xchop_d chop_d clk swap_early VDD VDD VSS sg13g2_dfrbpq_1
+* chop of the decision, taken in ph2
+* The decision at the flip was made before the swap, so it keeps the old sign.
+* chop_d moves only in ph2, when qa and qb are low and the bit latch is closed.
+xchop_d chop_d c ph2 VDD VSS sg13g2_dlhq_1
+xchop_dn chop_dn chop_d VDD VSS sg13g2_inv_1
 
-* bit of the cycle
-xb b d chop_d VDD VSS sg13g2_xor2_1
-xb_n b_n b VDD VSS sg13g2_inv_1
+* bit latch, set by the decision in the sign of its own chop
+* The latch takes qa or qb through chop_d, so b moves only at a decision. An
+* XOR after the latch moved b at the rising edge after a chop flip as well,
+* while the ph2 steering window was still open.
+xset_n set_n qa chop_dn qb chop_d VDD VSS sg13g2_a22oi_1
+xreset_n reset_n qb chop_dn qa chop_d VDD VSS sg13g2_a22oi_1
+xb b set_n b_n VDD VSS sg13g2_nand2_1
+xb_n b_n reset_n b VDD VSS sg13g2_nand2_1
 xbs bs b VDD VSS sg13g2_buf_1
+
+* decision taken into the latch
+* valid rises only once the latch agrees with the decision that set it, and
+* falls when the quantizer resets in ph2. Its path is two gates longer than
+* b's, so b has settled before a window gated by valid opens.
+xset_done set_done set_n b_n VDD VSS sg13g2_nor2_1
+xreset_done reset_done reset_n b VDD VSS sg13g2_nor2_1
+xvalid valid set_done reset_done VDD VSS sg13g2_or2_1
 
 * right plate switches
 xp_vg p_vg ph2 b ph1 VDD VSS sg13g2_a21o_1
@@ -68,16 +85,26 @@ xv_lo v_lo v_lo_n VDD VSS sg13g2_inv_1
 * change in a non-overlap gap, with the right plates floating, let the switch
 * charge pull vbe down by 0.12 V, and a change at the phase edge itself
 * stopped whole-circuit transients on "timestep too small" in QA.
-xwindow_lo_n window_lo_n clk_n ph2_late_n ph1_sq2 VDD VSS sg13g2_a21oi_1
+xwindow_lo_n window_lo_n ph1_sq2 valid clk_n ph2_late_n VDD VSS sg13g2_a22oi_1
 xwindow_hi_n window_hi_n clk ph1_late_n ph2_sq2 VDD VSS sg13g2_a21oi_1
-xsel_phase sel_phase window_lo_n window_hi_n c VDD VSS sg13g2_mux2_1
+
+* p units requested in the window of each chop state
+* The ph1 window waits for valid, because opened on time alone it steered on
+* the previous bit whenever the decision came after the RC delay. The ph2
+* window runs on into the next ph1 and takes its bit from b_s, a copy held
+* since ph2, so a decision in that overlap cannot move it.
+xb_s b_s b ph2 VDD VSS sg13g2_dlhq_1
+xreq_lo req_lo b window_lo_n VDD VSS sg13g2_nor2_1
+xreq_hi req_hi b_s window_hi_n VDD VSS sg13g2_nor2_1
+* swap_late follows chop one RC delay into ph1, where both windows change
+xreq req req_lo req_hi swap_late VDD VSS sg13g2_mux2_1
+xreq_n req_n req VDD VSS sg13g2_inv_1
 
 * The two selects come from a cross-coupled NOR pair, so they are never high
 * together. Both steering switches of a unit then overlap on, and no unit
 * source is left without a path at an edge.
-xsel_x sel_x b sel_phase VDD VSS sg13g2_nor2_1
-xsel_a sel_a b sel_phase sel_b VDD VSS sg13g2_nor3_1
-xsel_b sel_b sel_x sel_a VDD VSS sg13g2_nor2_1
+xsel_a sel_a req_n sel_b VDD VSS sg13g2_nor2_1
+xsel_b sel_b req sel_a VDD VSS sg13g2_nor2_1
 
 * integrator reset in ph1 only
 xrst_n rst_n rst_int ph1 VDD VSS sg13g2_nand2_1

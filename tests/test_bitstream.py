@@ -130,3 +130,20 @@ def test_time_running_backwards_fails(tmp_path):
     (tmp_path / "back.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(bitstream.WaveformError):
         bitstream.measure(str(tmp_path / "back.txt"), 10)
+
+
+def test_skip_drops_settling_cycles(tmp_path):
+    print("skipping four settling cycles of ones before a conversion")
+    bits = [1, 1, 1, 1] + [0, 1, 0, 0, 1, 0, 0, 0, 1, 0]
+    write_wave(tmp_path / "settle.txt", len(bits), bits)
+    count, _, _ = bitstream.measure(str(tmp_path / "settle.txt"), 10, skip=4)
+    assert count == 3
+    count, _, _ = bitstream.measure(str(tmp_path / "settle.txt"), 10, skip=0)
+    assert count == 6
+
+
+def test_skip_past_record_fails(tmp_path):
+    print("a skip that leaves too few cycles must fail")
+    write_wave(tmp_path / "few.txt", 12, [1, 0] * 6)
+    with pytest.raises(bitstream.WaveformError):
+        bitstream.measure(str(tmp_path / "few.txt"), 10, skip=4)

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# hatsense whole-macro drivers
+
+import argparse
+import sys
+
+PERIOD = 1e-6
+EDGE = 1e-9
+# first rising clock edge, after the supply ramp
+FIRST_EDGE = 2e-6
+# rst_int and chop move this long after a rising clock edge, like hs_decim's flops
+LOGIC_DELAY = 0.5e-9
+# breakpoints every GRID_STEP for GRID_SPAN after each clock edge
+GRID_STEP = 0.5e-9
+GRID_SPAN = 24e-9
+
+
+def clock_edges(cycles, first=FIRST_EDGE):
+    """Rising and falling edge start times of every clock cycle."""
+    edges = []
+    for cycle in range(cycles):
+        rise = first + cycle * PERIOD
+        edges.append((rise, True))
+        edges.append((rise + PERIOD / 2, False))
+    return edges
+
+
+def clock_points(cycles, first=FIRST_EDGE):
+    """Every corner of the clock, so that no edge loses its breakpoint."""
+    points = [(0.0, 0.0)]
+    for start, rising in clock_edges(cycles, first):
+        low, high = (0.0, 1.0) if rising else (1.0, 0.0)
+        points.append((start, low))
+        points.append((start + EDGE, high))
+    return points
+
+
+def step_points(cycle_high_from, cycle_low_from, start_high):
+    """A logic level that steps at the given cycles, LOGIC_DELAY after the edge."""
+    points = [(0.0, 1.0 if start_high else 0.0)]
+    for cycle, level in ((cycle_high_from, 1.0), (cycle_low_from, 0.0)):
+        if cycle is None:
+            continue
+        start = FIRST_EDGE + cycle * PERIOD + LOGIC_DELAY
+        points.append((start, 1.0 - level))
+        points.append((start + EDGE, level))
+    return sorted(points)
+
+
+def grid_points(cycles, first=FIRST_EDGE):
+    """Breakpoints after each clock edge, alternating 0 and 1 mV."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    count = int(round(GRID_SPAN / GRID_STEP))
+    for start, _ in clock_edges(cycles, first):
+        for index in range(count + 1):
+            level = 1e-3 - level
+            points.append((start + index * GRID_STEP, level))
+    return points
+
+
+def pwl(name, plus, minus, points, scale):
+    """One PWL source, four points a line."""
+    words = []
+    for time, value in points:
+        if scale and value:
+            text = f"{{{scale}}}" if value == 1 else f"{{{scale}*{value:g}}}"
+        else:
+            text = f"{value:g}"
+        words.append(f"{time * 1e9:.3f}n {text}")
+    lines = [f"{name} {plus} {minus} PWL("]
+    for index in range(0, len(words), 4):
+        lines.append("+ " + " ".join(words[index:index + 4]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def subcircuit(cycles, settle, flip):
+    """The driver subcircuit of one run."""
+    # The conversion's own cycle 0 keeps rst_int high, as after hs_decim's wait
+    total = settle + cycles
+    reset = step_points(None, settle + 1, True)
+    chop = step_points(settle + flip if flip is not None else None, None, False)
+    out = [
+        f"* hatsense drivers, {settle} settling cycles and {cycles} converting cycles",
+        "* Written by benches/drive.py, do not edit.",
+        "",
+        ".subckt macro_drive VDD VSS clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0",
+        pwl("vclk", "clk_src", "VSS", clock_points(total), "vdd"),
+        pwl("vrst", "rst_src", "VSS", reset, "vdd"),
+        pwl("vchop", "chop_src", "VSS", chop, "vdd"),
+        "",
+        "* breakpoint grid, tied to nothing but its resistor",
+        pwl("vgrid", "grid", "VSS", grid_points(total), None),
+        "rgrid grid VSS 1meg",
+        "",
+        "* source impedance and real edges",
+        "xrclk clk_src clk_r VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xrrst rst_src rst_r VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xrchop chop_src chop_r VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xclk1 clk_b clk_r VDD VSS sg13g2_inv_1",
+        "xclk2 clk clk_b VDD VSS sg13g2_inv_2",
+        "xrst1 rst_b rst_r VDD VSS sg13g2_inv_1",
+        "xrst2 rst_int rst_b VDD VSS sg13g2_inv_1",
+        "xchop1 chop_b chop_r VDD VSS sg13g2_inv_1",
+        "xchop2 chop chop_b VDD VSS sg13g2_inv_1",
+        "",
+        "* trim code 32",
+        "xtie5 trim5 VDD VSS sg13g2_tiehi",
+    ]
+    for bit in range(4, -1, -1):
+        out.append(f"xtie{bit} trim{bit} VDD VSS sg13g2_tielo")
+    out.append(".ends macro_drive")
+    return "\n".join(out) + "\n"
+
+
+def clock_subcircuit(cycles, first):
+    """A clock alone, for block benches that drive their other inputs."""
+    out = [
+        f"* hatsense clock, {cycles} cycles from {first * 1e6:g} us",
+        "* Written by benches/drive.py, do not edit.",
+        "",
+        ".subckt clock_drive VDD VSS clk",
+        pwl("vclk", "clk_src", "VSS", clock_points(cycles, first), "vdd"),
+        "",
+        "* breakpoint grid, tied to nothing but its resistor",
+        pwl("vgrid", "grid", "VSS", grid_points(cycles, first), None),
+        "rgrid grid VSS 1meg",
+        "",
+        "* source impedance and real edges",
+        "xrclk clk_src clk_r VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xclk1 clk_b clk_r VDD VSS sg13g2_inv_1",
+        "xclk2 clk clk_b VDD VSS sg13g2_inv_2",
+        ".ends clock_drive",
+    ]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the drivers of a whole-macro transient.")
+    parser.add_argument("--cycles", type=int, required=True, help="converting cycles")
+    parser.add_argument("--settle", type=int, default=4,
+                        help="cycles with the integrator held in reset before the conversion")
+    parser.add_argument("--flip", type=int, help="converting cycle at which chop rises")
+    parser.add_argument("--clock-only", action="store_true",
+                        help="write the clock alone, its first edge at --first-edge")
+    parser.add_argument("--first-edge", type=float, default=FIRST_EDGE * 1e6, help="us")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    if args.cycles < 1 or args.settle < 0:
+        parser.error("cycles must be positive and settle not negative")
+    if args.flip is not None and not 0 < args.flip < args.cycles:
+        parser.error("flip must lie inside the conversion")
+    if args.clock_only:
+        text = clock_subcircuit(args.cycles, args.first_edge * 1e-6)
+    else:
+        text = subcircuit(args.cycles, args.settle, args.flip)
+    with open(args.out, "w") as handle:
+        handle.write(text)
+    print(f"drive: wrote {args.out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
