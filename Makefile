@@ -3,8 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := hs_bias hs_frontend hs_scnet hs_ota hs_quant
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
-DRIVES := build/drive_mod_run.spice build/drive_mod_sweep.spice build/drive_supply.spice \
-    build/clock_ctrl.spice build/drive_compare.spice
+DRIVES := build/clock_ctrl.spice
 XSCHEM_HOME := build/xschem_home
 
 .PHONY: all netlists test conversion signoff settings clean
@@ -26,19 +25,8 @@ build/%.spice: xschem/%.sch | build
 build:
 	mkdir -p build
 
-# Whole-macro drivers, written by benches/drive.py
-build/drive_mod_run.spice: benches/drive.py | build
-	python3 $< --cycles 200 --flip 100 --out $@
-
-build/drive_mod_sweep.spice: benches/drive.py | build
-	python3 $< --cycles 60 --flip 30 --out $@
-
-build/drive_supply.spice: benches/drive.py | build
-	python3 $< --cycles 25 --out $@
-
-build/drive_compare.spice: benches/drive.py | build
-	python3 $< --cycles 30 --out $@
-
+# Clock of ctrl_check, written by benches/drive.py. The whole-macro benches
+# write their own drivers, a part of a run at a time.
 build/clock_ctrl.spice: benches/drive.py | build
 	python3 $< --clock-only --cycles 26 --first-edge 1 --out $@
 

@@ -47,16 +47,35 @@ def step_points(cycle_high_from, cycle_low_from, start_high):
     return sorted(points)
 
 
-def grid_points(cycles, first=FIRST_EDGE):
-    """Breakpoints after each clock edge, alternating 0 and 1 mV."""
+def grid_points(cycles, first=FIRST_EDGE, offset=0.0, step=GRID_STEP):
+    """Breakpoints after each clock edge, alternating 0 and 1 mV, moved late by offset."""
     points = [(0.0, 0.0)]
     level = 0.0
-    count = int(round(GRID_SPAN / GRID_STEP))
+    count = int(round(GRID_SPAN / step))
     for start, _ in clock_edges(cycles, first):
         for index in range(count + 1):
             level = 1e-3 - level
-            points.append((start + index * GRID_STEP, level))
+            points.append((start + offset + index * step, level))
     return points
+
+
+def level_at(points, time):
+    """Value of a PWL list at a time, held after its last point."""
+    before = points[0]
+    for point in points:
+        if point[0] > time:
+            span = point[0] - before[0]
+            fraction = (time - before[0]) / span if span > 0 else 1.0
+            return before[1] + fraction * (point[1] - before[1])
+        before = point
+    return before[1]
+
+
+def window(points, start, stop):
+    """The part of a PWL list from start to stop, shifted to begin at zero."""
+    inside = [(time - start, value) for time, value in points if start < time < stop]
+    return ([(0.0, level_at(points, start))] + inside
+            + [(stop - start, level_at(points, stop))])
 
 
 def pwl(name, plus, minus, points, scale):
@@ -67,7 +86,7 @@ def pwl(name, plus, minus, points, scale):
             text = f"{{{scale}}}" if value == 1 else f"{{{scale}*{value:g}}}"
         else:
             text = f"{value:g}"
-        words.append(f"{time * 1e9:.3f}n {text}")
+        words.append(f"{time * 1e9:.4f}n {text}")
     lines = [f"{name} {plus} {minus} PWL("]
     for index in range(0, len(words), 4):
         lines.append("+ " + " ".join(words[index:index + 4]))
@@ -75,23 +94,30 @@ def pwl(name, plus, minus, points, scale):
     return "\n".join(lines)
 
 
-def subcircuit(cycles, settle, flip):
-    """The driver subcircuit of one run."""
+def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid_step=GRID_STEP):
+    """The driver subcircuit of one run, or of the part of it from start to stop."""
     # The conversion's own cycle 0 keeps rst_int high, as after hs_decim's wait
     total = settle + cycles
+    if stop is None:
+        stop = FIRST_EDGE + total * PERIOD
     reset = step_points(None, settle + 1, True)
     chop = step_points(settle + flip if flip is not None else None, None, False)
+    sources = [("vclk", "clk_src", clock_points(total), "vdd"),
+               ("vrst", "rst_src", reset, "vdd"),
+               ("vchop", "chop_src", chop, "vdd"),
+               ("vgrid", "grid", grid_points(total, offset=grid_offset, step=grid_step), None)]
     out = [
-        f"* hatsense drivers, {settle} settling cycles and {cycles} converting cycles",
+        f"* hatsense drivers, {settle} settling cycles and {cycles} converting cycles,"
+        f" {start * 1e6:g} us to {stop * 1e6:g} us",
         "* Written by benches/drive.py, do not edit.",
         "",
         ".subckt macro_drive VDD VSS clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0",
-        pwl("vclk", "clk_src", "VSS", clock_points(total), "vdd"),
-        pwl("vrst", "rst_src", "VSS", reset, "vdd"),
-        pwl("vchop", "chop_src", "VSS", chop, "vdd"),
-        "",
-        "* breakpoint grid, tied to nothing but its resistor",
-        pwl("vgrid", "grid", "VSS", grid_points(total), None),
+    ]
+    for name, node, points, scale in sources:
+        if name == "vgrid":
+            out += ["", "* breakpoint grid, tied to nothing but its resistor"]
+        out.append(pwl(name, node, "VSS", window(points, start, stop), scale))
+    out += [
         "rgrid grid VSS 1meg",
         "",
         "* source impedance and real edges",

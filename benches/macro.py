@@ -1,16 +1,34 @@
 #!/usr/bin/env python3
-# hatsense whole-macro decks for command benches
+# hatsense whole-macro transients in parts
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+
+import drive  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Second-order gear with a 20 ns step cap, as in mod_run
+# Second-order gear with a 20 ns step cap
 OPTIONS = "method=gear maxord=2 reltol=1e-3 rshunt=1e12"
 MAX_STEP = "20n"
+
+# Each part ends in the middle of a ph2, when no logic switches
+PART_CYCLES = 20
+CUT_PHASE = 0.75
+# Breakpoint grid of each try of one part, step and offset. The 1 ns grid is
+# twice as fast but stops about once in a hundred cycles, so a part that stops
+# is run again on the 0.5 ns grid, and then on that grid moved.
+GRIDS = ((1e-9, 0.0), (0.5e-9, 0.0), (0.5e-9, 0.17e-9))
+
+VECTORS = "v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop) v(xdut.vint) v(xdut.vg) i(vdd)"
 
 DECK = """* hatsense {title}
 .include {header}
@@ -18,51 +36,50 @@ DECK = """* hatsense {title}
 .include {stdcells}
 .include {root}/spice/hatsense.spice
 .include {root}/spice/hs_ctrl.spice
-.include {root}/build/{drive}
-
+.include {drive}
+{state}
 .option {options}
 
-vdd VDD 0 PWL(0 0 1u {{vdd}})
-xdrive VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive
+* The drivers and the load have their own supply, so i(vdd) is the macro's
+{supplies}
+xdrive VDRV 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive
 xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs hatsense
-xload bs_q bs_qn clk_n bs VDD VDD 0 sg13g2_dfrbp_1
-xclkn clk_n clk VDD 0 sg13g2_inv_1
+
+* load bs with the decimation flip-flop, clocked on the falling edge
+xload bs_q bs_qn clk_n bs VDRV VDRV 0 sg13g2_dfrbp_1
+xclkn clk_n clk VDRV 0 sg13g2_inv_1
 
 .control
 {temperature}save {vectors}
-tran 5n {stop}u 0 {max_step} uic
+tran 5n {stop_ns:.4f}n 0 {max_step}{uic}
 let end_time = time[length(time) - 1]
-if end_time < {stop}u - 0.1u
+if end_time < {stop_ns:.4f}n * 0.9999
   echo "{title}: transient stopped early"
   quit 1
 end
 set wr_singlescale
 set wr_vecnames
 wrdata {record} {vectors}
+wrnodev {next_state}
 rusage time tranpoints
 quit 0
 .endc
 .end
 """
 
-VECTORS = "v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop) v(xdut.vint) v(xdut.vg)"
+# Ramp the supply from zero in the first part, so every run starts from the
+# same state and no operating point of the whole macro is needed
+FIRST_SUPPLIES = "vdd VDD 0 PWL(0 0 1u {vdd})\nvdrive VDRV 0 PWL(0 0 1u {vdd})"
+LATER_SUPPLIES = "vdd VDD 0 {vdd}\nvdrive VDRV 0 {vdd}"
+
+# Nodes of ideal sources, which take no initial condition
+SOURCE_NODES = re.compile(r"v\((vdd|vdrv|xdrive\.(clk_src|rst_src|chop_src|grid))\)", re.I)
 
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|stopped early")
 
 
-def write_deck(path, title, drive, stop_us, record, celsius=None, options=OPTIONS,
-               max_step=MAX_STEP, environ=None):
-    """One whole-macro deck on the netlists that signoff supplies."""
-    environ = os.environ if environ is None else environ
-    temperature = f"option temp={celsius}\n" if celsius is not None else ""
-    text = DECK.format(title=title, header=environ["SIGNOFF_HEADER"],
-                       netlist=environ["SIGNOFF_NETLIST"],
-                       stdcells=os.path.join(environ["PDK_ROOT"], STDCELLS),
-                       root=os.getcwd(), drive=drive, options=options, temperature=temperature,
-                       vectors=VECTORS, stop=f"{stop_us:g}", max_step=max_step, record=record)
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+class RunError(Exception):
+    pass
 
 
 def failed(log_path, returncode):
@@ -74,24 +91,104 @@ def failed(log_path, returncode):
     return [line.strip() for line in lines if FAILURES.search(line)]
 
 
-def run_all(decks, folder):
-    """Run every deck at once, one ngspice thread each. True when all ran to their end."""
-    runs = []
-    for name, deck in decks:
-        log_path = deck[:-3] + ".log"
-        print(f"macro: starting {name}", file=sys.stderr)
-        log = open(log_path, "w")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        runs.append((name, process, log, log_path))
-    good = True
-    for name, process, log, log_path in runs:
-        returncode = process.wait()
-        log.close()
-        reasons = failed(log_path, returncode)
-        if reasons:
-            print(f"macro: {name} failed: {reasons[0]}", file=sys.stderr)
-            good = False
+def part_bounds(total_cycles, part_cycles=PART_CYCLES):
+    """Start and stop times of the parts of a run of total_cycles clock cycles."""
+    stop = drive.FIRST_EDGE + (total_cycles + 0.6) * drive.PERIOD
+    cuts = [drive.FIRST_EDGE + (cycle + CUT_PHASE) * drive.PERIOD
+            for cycle in range(part_cycles, total_cycles, part_cycles)]
+    bounds = [0.0] + cuts + [stop]
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
+def state_lines(path):
+    """The .ic lines of a saved state, less the nodes of ideal sources."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.startswith(".ic")]
+    if not lines:
+        raise RunError(f"{path}: no saved node voltages")
+    return "\n".join(line for line in lines if not SOURCE_NODES.search(line))
+
+
+def write_part(folder, tag, index, start, stop, settings, grid, state, environ):
+    """Deck and driver of one part. Returns the deck's path."""
+    drive_path = os.path.join(folder, f"{tag}_{index}_drive.spice")
+    step, offset = grid
+    with open(drive_path, "w") as handle:
+        handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
+                                      start=start, stop=stop, grid_offset=offset, grid_step=step))
+    first = state is None
+    celsius = settings.get("celsius")
+    text = DECK.format(
+        title=f"{tag} part {index}", header=environ["SIGNOFF_HEADER"],
+        netlist=environ["SIGNOFF_NETLIST"], stdcells=os.path.join(environ["PDK_ROOT"], STDCELLS),
+        root=os.getcwd(), drive=drive_path,
+        state="" if first else "* state at the end of the part before\n" + state_lines(state),
+        options=settings.get("options", OPTIONS),
+        supplies=FIRST_SUPPLIES if first else LATER_SUPPLIES,
+        temperature=f"option temp={celsius}\n" if celsius is not None else "",
+        vectors=VECTORS, stop_ns=(stop - start) * 1e9,
+        max_step=settings.get("max_step", MAX_STEP), uic=" uic" if first else "",
+        record=f"{tag}_{index}.txt", next_state=f"{tag}_{index}.ic")
+    deck = os.path.join(folder, f"{tag}_{index}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    return deck
+
+
+def load_record(path):
+    """Header and rows of a wrdata file."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise RunError(f"{path}: unreadable record")
+    return header, rows
+
+
+def run(folder, tag, settings, environ=None):
+    """Run a whole-macro transient part by part. Returns the path of its whole record.
+
+    A part that stops is run again from the same saved state on the next grid
+    of GRIDS.
+    """
+    environ = os.environ if environ is None else environ
+    total = settings["settle"] + settings["cycles"]
+    state = None
+    header = None
+    pieces = []
+    for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
+        for attempt, grid in enumerate(settings.get("grids", GRIDS)):
+            deck = write_part(folder, tag, index, start, stop, settings, grid, state, environ)
+            log_path = deck[:-3] + ".log"
+            with open(log_path, "w") as log:
+                returncode = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                            stderr=subprocess.STDOUT).returncode
+            reasons = failed(log_path, returncode)
+            if not reasons:
+                break
+            print(f"macro: {tag} part {index} try {attempt + 1} failed: {reasons[0]}",
+                  file=sys.stderr)
         else:
-            print(f"macro: {name} done", file=sys.stderr)
-    return good
+            raise RunError(f"{tag} part {index} failed on every grid")
+        print(f"macro: {tag} part {index} done, {stop * 1e6:.2f} us", file=sys.stderr)
+        header, rows = load_record(os.path.join(folder, f"{tag}_{index}.txt"))
+        rows[:, 0] += start
+        pieces.append(rows if index == 0 else rows[1:])
+        state = os.path.join(folder, f"{tag}_{index}.ic")
+    whole = os.path.join(folder, f"{tag}.txt")
+    with open(whole, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        np.savetxt(handle, np.concatenate(pieces), fmt="%.10e")
+    return whole
+
+
+def run_all(folder, runs, environ=None):
+    """Several runs side by side, one ngspice thread each. Maps each tag to its record or error."""
+    def one(item):
+        tag, settings = item
+        try:
+            return tag, run(folder, tag, settings, environ)
+        except (RunError, OSError) as error:
+            return tag, error
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        return dict(pool.map(one, runs))

@@ -13,36 +13,33 @@ import macro  # noqa: E402
 TEMPERATURES = (-40, 0, 40, 85, 125)
 CYCLES = 60
 SETTLE = 4
-# first edge, settling cycles, conversion and the last half cycle, in us
-STOP_US = 2 + SETTLE + CYCLES + 0.6
+FLIP = 30
 
 
 def tag(celsius):
     return f"m{-celsius}" if celsius < 0 else str(celsius)
 
 
-def write_decks(folder, environ=None):
-    decks = []
-    for celsius in TEMPERATURES:
-        path = os.path.join(folder, f"sweep_{tag(celsius)}.sp")
-        macro.write_deck(path, f"mod_sweep at {celsius} C", "drive_mod_sweep.spice", STOP_US,
-                         f"sweep_{tag(celsius)}.txt", celsius=celsius, environ=environ)
-        decks.append((celsius, path))
-    return decks
+def runs():
+    return [(f"sweep_{tag(celsius)}",
+             {"cycles": CYCLES, "settle": SETTLE, "flip": FLIP, "celsius": celsius})
+            for celsius in TEMPERATURES]
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    decks = write_decks(folder)
-    if not macro.run_all([(f"{celsius} C", deck) for celsius, deck in decks], folder):
+    records = macro.run_all(folder, runs())
+    bad = [f"{name}: {result}" for name, result in records.items() if isinstance(result, Exception)]
+    if bad:
+        print("mod_sweep: " + "; ".join(bad), file=sys.stderr)
         return 1
 
     # Count each record in rising temperature
     counts = []
     try:
         for celsius in TEMPERATURES:
-            path = os.path.join(folder, f"sweep_{tag(celsius)}.txt")
-            count, vbe_one, vbe_high = bitstream.measure(path, CYCLES, SETTLE)
+            count, vbe_one, vbe_high = bitstream.measure(records[f"sweep_{tag(celsius)}"],
+                                                         CYCLES, SETTLE)
             counts.append(count)
             print(f"count_{tag(celsius)} = {count}")
             print(f"mu_{tag(celsius)} = {bitstream.density(vbe_one, vbe_high):.5f}")

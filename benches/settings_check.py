@@ -2,7 +2,6 @@
 # hatsense simulator settings against a tight reference
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -15,7 +14,6 @@ import macro  # noqa: E402
 
 CYCLES = 30
 SETTLE = 4
-STOP_US = 2 + SETTLE + CYCLES + 0.6
 REFERENCE_OPTIONS = "method=gear maxord=2 reltol=1e-4 rshunt=1e12"
 REFERENCE_STEP = "0.5n"
 
@@ -54,27 +52,19 @@ def compare(run_path, reference_path, cycles=CYCLES, skip=SETTLE):
     return int(np.sum(bits != bits_reference)), differences, swing
 
 
-def elapsed(log_path):
-    """Simulation time in seconds from an ngspice log, None when it is not there."""
-    with open(log_path) as handle:
-        match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", handle.read())
-    return float(match.group(1)) if match else None
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    decks = [
-        ("run", macro.write_deck(os.path.join(folder, "run.sp"), "settings run",
-                                 "drive_compare.spice", STOP_US, "run.txt")),
-        ("reference", macro.write_deck(os.path.join(folder, "reference.sp"), "settings reference",
-                                       "drive_compare.spice", STOP_US, "reference.txt",
-                                       options=REFERENCE_OPTIONS, max_step=REFERENCE_STEP)),
-    ]
-    if not macro.run_all(decks, folder):
+    common = {"cycles": CYCLES, "settle": SETTLE, "flip": None}
+    records = macro.run_all(folder, [
+        ("run", dict(common)),
+        ("reference", dict(common, options=REFERENCE_OPTIONS, max_step=REFERENCE_STEP)),
+    ])
+    bad = [f"{name}: {result}" for name, result in records.items() if isinstance(result, Exception)]
+    if bad:
+        print("settings_check: " + "; ".join(bad), file=sys.stderr)
         return 1
     try:
-        differing, differences, swing = compare(os.path.join(folder, "run.txt"),
-                                                os.path.join(folder, "reference.txt"))
+        differing, differences, swing = compare(records["run"], records["reference"])
     except bitstream.WaveformError as error:
         print(f"settings_check: {error}", file=sys.stderr)
         return 1
@@ -82,10 +72,6 @@ def main():
     print(f"vbe_diff_uv = {1e6 * differences['v(xdut.vbe)']:.2f}")
     print(f"vint_diff_mv = {1e3 * differences['v(xdut.vint)']:.3f}")
     print(f"vint_swing_mv = {1e3 * swing:.1f}")
-    for name, deck in decks:
-        seconds = elapsed(deck[:-3] + ".log")
-        if seconds is not None:
-            print(f"{name}_s_per_cycle = {seconds / (STOP_US - 2):.2f}")
     return 0
 
 

@@ -21,16 +21,22 @@ def pwl_points(text, name):
     return times, words[1::2]
 
 
+def changes(times, values):
+    """Start times of every change of level."""
+    return [times[index - 1] for index in range(1, len(values)) if values[index] != values[index - 1]]
+
+
 def test_clock_lists_every_corner(tmp_path):
     print("a 3-cycle clock has 12 corners after its start point")
     path = tmp_path / "d.spice"
     assert drive.main(["--cycles", "2", "--settle", "1", "--out", str(path)]) == 0
     times, values = pwl_points(path.read_text(), "vclk")
-    assert len(times) == 1 + 4 * 3
+    assert len(times) == 1 + 4 * 3 + 1
     assert times[1] == pytest.approx(2e-6)
     assert times[2] == pytest.approx(2e-6 + 1e-9)
     assert values[1:5] == ["0", "{vdd}", "{vdd}", "0"]
-    assert times[-1] == pytest.approx(4.5e-6 + 1e-9)
+    assert times[-2] == pytest.approx(4.5e-6 + 1e-9)
+    assert times[-1] == pytest.approx(5e-6)
 
 
 def test_reset_and_chop_edges(tmp_path):
@@ -40,10 +46,10 @@ def test_reset_and_chop_edges(tmp_path):
     text = path.read_text()
     times, values = pwl_points(text, "vrst")
     assert values[0] == "{vdd}" and values[-1] == "0"
-    assert times[-2] == pytest.approx(2e-6 + 5e-6 + 0.5e-9)
+    assert changes(times, values) == [pytest.approx(2e-6 + 5e-6 + 0.5e-9)]
     times, values = pwl_points(text, "vchop")
     assert values[0] == "0" and values[-1] == "{vdd}"
-    assert times[-2] == pytest.approx(2e-6 + 9e-6 + 0.5e-9)
+    assert changes(times, values) == [pytest.approx(2e-6 + 9e-6 + 0.5e-9)]
 
 
 def test_grid_spacing_and_span(tmp_path):
@@ -75,3 +81,24 @@ def test_bad_arguments_fail(tmp_path, arguments):
     print(f"arguments {arguments} must fail")
     with pytest.raises(SystemExit):
         drive.main(arguments + ["--out", str(tmp_path / "x.spice")])
+
+
+def test_window_shifts_and_holds(tmp_path):
+    print("a window starts at zero with the level it cuts into")
+    points = [(0.0, 0.0), (1.0, 0.0), (2.0, 1.0), (5.0, 1.0)]
+    assert drive.window(points, 1.5, 3.0) == [(0.0, 0.5), (0.5, 1.0), (1.5, 1.0)]
+    assert drive.window(points, 6.0, 7.0) == [(0.0, 1.0), (1.0, 1.0)]
+    assert drive.level_at(points, 0.5) == 0.0
+
+
+def test_part_of_a_run(tmp_path):
+    print("the part of a run from 10.75 us has its clock edges shifted by 10.75 us")
+    text = drive.subcircuit(20, 4, 10, start=10.75e-6, stop=15.75e-6, grid_offset=0.2e-9)
+    times, values = pwl_points(text, "vclk")
+    assert times[0] == 0 and values[0] == "0"
+    assert times[1] == pytest.approx(11e-6 - 10.75e-6)
+    assert times[-1] == pytest.approx(5e-6)
+    times, _ = pwl_points(text, "vgrid")
+    assert times[1] == pytest.approx(0.25e-6 + 0.2e-9)
+    times, values = pwl_points(text, "vrst")
+    assert values == ["0", "0"]

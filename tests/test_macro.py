@@ -1,0 +1,104 @@
+# Tests of the whole-macro runs in parts
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import bitstream  # noqa: E402
+import macro  # noqa: E402
+import mod_sweep  # noqa: E402
+import supply  # noqa: E402
+
+ENVIRON = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "PDK_ROOT": "/pdk"}
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_clean_log_passes(tmp_path):
+    print("a log that ran to its end passes")
+    log = write(tmp_path / "a.log", "Note: No compatibility mode selected!\nTotal elapsed time = 80\n")
+    assert macro.failed(log, 0) == []
+
+
+def test_stopped_run_fails(tmp_path):
+    print("timestep too small, an error line, an early stop and an exit code each fail")
+    cases = ["doAnalyses: TRAN:  Timestep too small; time = 1.05e-05\n",
+             "Error: unknown subckt: x1 a b foo\n",
+             "mod_run part 3: transient stopped early\n"]
+    for index, text in enumerate(cases):
+        log = write(tmp_path / f"{index}.log", text)
+        assert macro.failed(log, 0), text
+    log = write(tmp_path / "exit.log", "Total elapsed time = 80\n")
+    assert macro.failed(log, 1)
+
+
+def test_part_bounds():
+    print("204 cycles in parts of 20 end in the middle of a ph2")
+    bounds = macro.part_bounds(204, 20)
+    assert len(bounds) == 11
+    assert bounds[0] == (0.0, pytest.approx(2e-6 + 20.75e-6))
+    assert bounds[1][0] == bounds[0][1]
+    assert bounds[-1][1] == pytest.approx(2e-6 + 204.6e-6)
+    assert all(stop > start for start, stop in bounds)
+
+
+def test_state_lines(tmp_path):
+    print("a saved state keeps every node but those of ideal sources")
+    path = write(tmp_path / "s.ic", "* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n"
+                 ".ic v(xdut.vint) = 0.51\n.ic v(xdrive.grid) = 0.001\n.ic v(xdrive.clk_r) = 1.2\n")
+    lines = macro.state_lines(path).splitlines()
+    assert lines == [".ic v(xdut.vint) = 0.51", ".ic v(xdrive.clk_r) = 1.2"]
+    empty = write(tmp_path / "e.ic", "* nothing\n")
+    with pytest.raises(macro.RunError):
+        macro.state_lines(empty)
+
+
+def test_first_and_later_parts(tmp_path):
+    print("the first part ramps the supply with uic, a later one starts from the saved state")
+    settings = {"cycles": 30, "settle": 4, "flip": None, "celsius": 85}
+    first = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 22.75e-6, settings, (1e-9, 0.0), None,
+                                  ENVIRON)).read()
+    assert "PWL(0 0 1u {vdd})" in first and " uic\n" in first and "\n.ic " not in first
+    assert "option temp=85" in first
+    state = write(tmp_path / "t_0.ic", ".ic v(xdut.vint) = 0.5\n")
+    later = open(macro.write_part(str(tmp_path), "t", 1, 22.75e-6, 36.6e-6, settings, (0.5e-9, 0.17e-9),
+                                  state, ENVIRON)).read()
+    assert ".ic v(xdut.vint) = 0.5" in later and " uic" not in later
+    assert "vdd VDD 0 {vdd}" in later
+    assert "tran 5n 13850.0000n 0 20n\n" in later
+
+
+def test_garbled_record_fails(tmp_path):
+    print("a record with a short row must fail")
+    path = write(tmp_path / "r.txt", "time v(a)\n0 1\n1e-9\n2e-9 3\n")
+    with pytest.raises(Exception):
+        macro.load_record(path)
+
+
+def test_sweep_runs():
+    print("five temperatures, each its own run")
+    runs = mod_sweep.runs()
+    assert [settings["celsius"] for _, settings in runs] == [-40, 0, 40, 85, 125]
+    assert runs[0][0] == "sweep_m40"
+
+
+def test_mean_current(tmp_path):
+    print("mean of a current of 30 uA with 10 uA spikes, window cut between points")
+    time = np.linspace(0, 10e-6, 10001)
+    current = -(30e-6 + 10e-6 * ((time % 1e-6) < 0.5e-6))
+    path = tmp_path / "i.txt"
+    with open(path, "w") as handle:
+        handle.write("time i(vdd)\n")
+        for row in zip(time, current):
+            handle.write(f"{row[0]:.9e} {row[1]:.9e}\n")
+    assert supply.mean_current(str(path), 2e-6, 8e-6) == pytest.approx(35e-6, rel=1e-3)
+    with pytest.raises(bitstream.WaveformError):
+        supply.mean_current(str(path), 2e-6, 12e-6)
