@@ -48,8 +48,13 @@ def step_points(cycle_high_from, cycle_low_from, start_high):
 
 
 def grid_points(cycles, first=FIRST_EDGE, offset=0.0, step=GRID_STEP):
-    """Breakpoints after each clock edge, alternating 0 and 1 mV, moved late by offset."""
+    """Breakpoints after each clock edge, alternating 0 and 1 mV, moved late by offset.
+
+    A step of zero gives no breakpoints.
+    """
     points = [(0.0, 0.0)]
+    if not step:
+        return points
     level = 0.0
     count = int(round(GRID_SPAN / step))
     for start, _ in clock_edges(cycles, first):

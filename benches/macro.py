@@ -23,10 +23,10 @@ MAX_STEP = "20n"
 # Each part ends in the middle of a ph2, when no logic switches
 PART_CYCLES = 20
 CUT_PHASE = 0.75
-# Breakpoint grid of each try of one part, step and offset. The 1 ns grid is
-# twice as fast but stops about once in a hundred cycles, so a part that stops
-# is run again on the 0.5 ns grid, and then on that grid moved.
-GRIDS = ((1e-9, 0.0), (0.5e-9, 0.0), (0.5e-9, 0.17e-9))
+# Breakpoint grid of each try of one part, step and offset. The 1 ns grid
+# takes two thirds of the points of the 0.5 ns one but stopped in about one
+# part in fifteen, so a part that stops is run again on finer grids.
+GRIDS = ((1e-9, 0.0), (0.5e-9, 0.0), (0.5e-9, 0.17e-9), (0.25e-9, 0.05e-9))
 
 VECTORS = "v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop) v(xdut.vint) v(xdut.vg) i(vdd)"
 
@@ -159,7 +159,7 @@ def run(folder, tag, settings, environ=None):
     for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
         for attempt, grid in enumerate(settings.get("grids", GRIDS)):
             deck = write_part(folder, tag, index, start, stop, settings, grid, state, environ)
-            log_path = deck[:-3] + ".log"
+            log_path = f"{deck[:-3]}_try{attempt + 1}.log"
             with open(log_path, "w") as log:
                 returncode = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                             stderr=subprocess.STDOUT).returncode
