@@ -33,4 +33,18 @@ cw_qb qb VSS 3f
 cw_clkq clk_q VSS 5f
 cw_sela sel_a VSS 5f
 cw_selb sel_b VSS 5f
+* switch lines from hs_ctrl to hs_scnet
+cw_pvg p_vg VSS 5f
+cw_pinv p_inv VSS 5f
+cw_vvg v_vg VSS 5f
+cw_vinvsw v_inv VSS 5f
+cw_vlo v_lo VSS 5f
+cw_vhin v_hi_n VSS 5f
+cw_inor i_nor VSS 5f
+cw_inorn i_nor_n VSS 5f
+cw_iswp i_swp VSS 5f
+cw_iswpn i_swp_n VSS 5f
+cw_rst rst VSS 5f
+cw_rstn rst_n VSS 5f
+cw_bs bs VSS 5f
 .ends hatsense

@@ -119,4 +119,41 @@ xi_nor i_nor swap_early swap_late VDD VSS sg13g2_nor2_1
 xi_nor_n i_nor_n i_nor VDD VSS sg13g2_inv_1
 xi_swp i_swp swap_early swap_late VDD VSS sg13g2_and2_1
 xi_swp_n i_swp_n i_swp VDD VSS sg13g2_inv_1
+
+* estimated wire loads, about 20 um of Metal1 and Metal2 a net
+cw_clk_n clk_n VSS 2f
+cw_ph1_raw ph1_raw VSS 2f
+cw_ph2_late_n ph2_late_n VSS 2f
+cw_ph2_raw ph2_raw VSS 2f
+cw_ph1_late_n ph1_late_n VSS 2f
+cw_ph1 ph1 VSS 2f
+cw_ph2 ph2 VSS 2f
+cw_ph1_sq1 ph1_sq1 VSS 2f
+cw_ph1_sq2 ph1_sq2 VSS 2f
+cw_ph2_sq1 ph2_sq1 VSS 2f
+cw_ph2_sq2 ph2_sq2 VSS 2f
+cw_c_gate c_gate VSS 2f
+cw_c c VSS 2f
+cw_chop_d chop_d VSS 2f
+cw_chop_dn chop_dn VSS 2f
+cw_set_n set_n VSS 2f
+cw_reset_n reset_n VSS 2f
+cw_b b VSS 2f
+cw_b_n b_n VSS 2f
+cw_set_done set_done VSS 2f
+cw_reset_done reset_done VSS 2f
+cw_valid valid VSS 2f
+cw_e e VSS 2f
+cw_e_n e_n VSS 2f
+cw_c_n c_n VSS 2f
+cw_v_lo_n v_lo_n VSS 2f
+cw_window_lo_n window_lo_n VSS 2f
+cw_window_hi_n window_hi_n VSS 2f
+cw_b_s b_s VSS 2f
+cw_req_lo req_lo VSS 2f
+cw_req_hi req_hi VSS 2f
+cw_req req VSS 2f
+cw_swap_late swap_late VSS 2f
+cw_req_n req_n VSS 2f
+cw_swap_early swap_early VSS 2f
 .ends hs_ctrl

@@ -102,3 +102,9 @@ def test_part_of_a_run(tmp_path):
     assert times[1] == pytest.approx(0.25e-6 + 0.2e-9)
     times, values = pwl_points(text, "vrst")
     assert values == ["0", "0"]
+
+
+def test_no_grid():
+    print("a grid step of zero gives no breakpoints")
+    assert drive.grid_points(3, step=0.0) == [(0.0, 0.0)]
+    assert len(drive.grid_points(3, step=1e-9)) == 1 + 6 * 25
