@@ -5,7 +5,7 @@ LEAVES := hs_bias hs_frontend hs_scnet hs_ota hs_quant
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 XSCHEM_HOME := build/xschem_home
 
-.PHONY: all netlists test conversion signoff crossings clean
+.PHONY: all netlists test conversion signoff crossings rules clean
 
 all: netlists
 
@@ -50,6 +50,11 @@ crossings: netlists
 	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc'
 	python3 crossings/collect.py --runs build/crossings --config crossings/crossings.toml \
 	    --limits signoff/hatsense.limits.toml signoff/hatsense.toml --rst doc/crossings_figures.rst
+
+# Check LU.b and the wide-metal spacing rules on every drawn cell
+rules:
+	@ls build/layout/*.gds >/dev/null 2>&1 || { echo "rules: no GDS in build/layout"; exit 1; }
+	python3 layout/rules.py build/layout/*.gds
 
 clean:
 	rm -rf build
