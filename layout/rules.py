@@ -52,6 +52,7 @@ SPACING_RULES = [
 for number, layer in ((2, METAL2), (3, METAL3), (4, METAL4), (5, METAL5)):
     SPACING_RULES.append(SpacingRule(f"M{number}.e", layer, 0.39, 1.0, 0.24))
     SPACING_RULES.append(SpacingRule(f"M{number}.f", layer, 10.0, 10.0, 0.6))
+# TM2.bR is only a recommended rule in the kit's deck, and is always held here
 SPACING_RULES.append(SpacingRule("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0, exclude=IND))
 
 
@@ -112,13 +113,18 @@ def farthest_distance(targets, ties):
 
 
 def check_lu_b(layout, cell):
-    """LU.b: every point of N+ Activ in the p-well within 20 um of a p-well tie."""
+    """LU.b: every point of N+ Activ in the p-well within 20 um of a p-well tie.
+
+    The kit's deck flags only an N+ area with no part inside ties grown by
+    20 um in octagon steps. Here the farthest point of every area counts, at
+    its Euclidean distance, so a long strip that starts near a tie fails.
+    """
     dbu = layout.dbu
 
     # Derive p-well, N+ Activ and ties as the kit's deck does
     extent = db.Region(cell.bbox())
     digisub = region(layout, cell, DIGISUB)
-    digisub_gap = digisub - digisub.sized(-1)
+    digisub_gap = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
     pwell = extent - region(layout, cell, PWELL_BLOCK) - region(layout, cell, NWELL) - digisub_gap
     activ = region(layout, cell, ACTIV)
     psd = region(layout, cell, PSD)
