@@ -34,20 +34,15 @@ conversion: netlists
 signoff: netlists
 	signoff run signoff/hatsense.toml
 
-# Run every block bench at every crossing corner, two at a time, then
-# collect the figures. Each run keeps its own folder and exit code.
-CROSS_BENCHES := bias_startup frontend_ratio ota_loop quant_decide ctrl_check
-CROSS_CORNERS := ff_low_hot ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot \
-    hbtw_resb_cold hbtw_resb_hot hbtb_resw_cold hbtb_resw_hot
-
+# Run every block bench at every crossing corner of the configuration, two at
+# a time, then collect the figures. Each run keeps its own folder and exit code.
 crossings: netlists
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
-	    echo "$$bench $$corner"; done; done | \
+	python3 crossings/collect.py --config crossings/crossings.toml --list >build/crossings/runs
 	xargs -P 2 -L 1 sh -c 'echo "crossings: $$0 at $$1"; \
 	    signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
-	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc'
+	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc' <build/crossings/runs
 	python3 crossings/collect.py --runs build/crossings --config crossings/crossings.toml \
 	    --limits signoff/hatsense.limits.toml signoff/hatsense.toml --rst doc/crossings_figures.rst
 

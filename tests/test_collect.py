@@ -81,3 +81,12 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_missing_config_fails(tmp_path):
     assert run(CASES / "good", tmp_path, config=tmp_path / "none.toml") == 2
+
+
+def test_list_gives_every_bench_and_corner(capsys):
+    assert collect.main(["--config", str(CASES / "config.toml"), "--list"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["amp cold", "amp hot"]
+
+
+def test_list_of_missing_config_fails(tmp_path):
+    assert collect.main(["--config", str(tmp_path / "none.toml"), "--list"]) == 2
