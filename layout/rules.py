@@ -182,7 +182,12 @@ def read_layout(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise LayoutError(f"{path}: unreadable ({error})") from error
-    tops = [cell for cell in layout.top_cells() if not cell.bbox().empty()]
+    tops = []
+    for cell in layout.top_cells():
+        if cell.bbox().empty():
+            print(f"rules: {path}: cell {cell.name} is empty, not checked", flush=True)
+        else:
+            tops.append(cell)
     if not tops:
         raise LayoutError(f"{path}: empty layout")
     return layout, tops
