@@ -34,7 +34,7 @@ in signoff/hatsense.limits.toml or signoff/hatsense.toml, prints one line a
 row and corner, and rewrites doc/crossings_figures.rst. It exits non-zero
 when a row is missed or a run gives no figures, so a stopped run never
 passes. On 8 cores shared with other simulations the whole target took 9
-to 10 minutes.
+to 11 minutes in three runs.
 
 To repeat one run while you mend a block, type for example::
 
@@ -66,8 +66,11 @@ ota_loop at ss_bcs_cold
     and the transient operating point then stops on "timestep too small",
     naming the npn13G2 of the hold configuration's front end. ota_dc_gain
     and ota_phase_margin have no figure there. The failure follows slow MOS
-    with fast resistors when cold. Single design runs of the same bench
-    outside the target (schematic) gave:
+    with fast resistors when cold. Single runs of the same bench outside the
+    target (schematic) gave the figures below. The first two are ``signoff
+    sim crossings/crossings.toml ota_loop --corner ss_bcs_cold --at
+    temp=T``, and the other three ran the bench at a corner added to a
+    scratch copy of the configuration.
 
     .. list-table::
        :header-rows: 1
@@ -78,22 +81,24 @@ ota_loop at ss_bcs_cold
          - dc_gain_db 68.37, phase_margin_deg 57.36
        * - ss_bcs_cold at -41 C
          - stops the same way
-       * - ss, res bcs, cap bcs, hbt wcs, -40 C
+       * - ss, res bcs, cap bcs, hbt wcs, 1.08 V, -40 C
          - stops the same way
-       * - ss, res bcs, cap wcs, hbt bcs, -40 C
+       * - ss, res bcs, cap wcs, hbt bcs, 1.08 V, -40 C
          - stops the same way
-       * - ss, res wcs, cap wcs, hbt bcs, -40 C
+       * - ss, res wcs, cap wcs, hbt bcs, 1.08 V, -40 C
          - dc_gain_db 69.16, phase_margin_deg 62.99
 
-    A degree away the loop has its usual gain and margin, so the stop looks
-    numerical rather than a loss of the operating point. The case is kept
-    until the operating point converges at -40 C itself.
+    At -39 C the loop converges with its usual gain and margin. Whether the
+    stop at -40 C and below is numerical or a real loss of an operating
+    point is not known yet, so the case stays listed until ota_loop gives
+    figures at ss_bcs_cold itself.
 
 ctrl_check at ff_low_hot
     The transient stops at 11.013 us, 13 ns after a clock edge, on
     "timestep too small" at node xbias.g of the bias core. ctrl_selects has
-    no figure there. Design runs of the same bench at 124 C and at 1.09 V
-    (schematic) run through with wrong_selects 0. hs_ctrl is still
+    no figure there. ``signoff sim crossings/crossings.toml ctrl_check
+    --corner ff_low_hot`` with ``--at temp=124`` and with ``--at vdd=1.09``
+    (schematic) runs through with wrong_selects 0 both times. hs_ctrl is still
     changing, so this case is to be run again with ``make crossings`` once
     it has settled.
 
