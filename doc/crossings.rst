@@ -69,8 +69,9 @@ ota_loop at ss_bcs_cold
     with fast resistors when cold. Single runs of the same bench outside the
     target (schematic) gave the figures below. The first two are ``signoff
     sim crossings/crossings.toml ota_loop --corner ss_bcs_cold --at
-    temp=T``, and the other three ran the bench at a corner added to a
-    scratch copy of the configuration.
+    temp=T``. The next three ran the bench at a corner added to a scratch
+    copy of the configuration, and the last three ran a scratch copy of the
+    bench with one option added.
 
     .. list-table::
        :header-rows: 1
@@ -87,11 +88,19 @@ ota_loop at ss_bcs_cold
          - stops the same way
        * - ss, res wcs, cap wcs, hbt bcs, 1.08 V, -40 C
          - dc_gain_db 69.16, phase_margin_deg 62.99
+       * - ss_bcs_cold, scratch copy of ota_loop with rshunt 1e12
+         - dc_gain_db 68.41, phase_margin_deg 57.37
+       * - ss_bcs_hot, the same copy
+         - dc_gain_db 60.74, phase_margin_deg 57.16
+       * - hbtw_resb_cold, the same copy
+         - dc_gain_db 68.89, phase_margin_deg 59.28
 
-    At -39 C the loop converges with its usual gain and margin. Whether the
-    stop at -40 C and below is numerical or a real loss of an operating
-    point is not known yet, so the case stays listed until ota_loop gives
-    figures at ss_bcs_cold itself.
+    The stop is numerical. A 1 TOhm shunt on every node, which ctrl_check
+    already carries, lets the operating point converge at ss_bcs_cold, and
+    at the other two corners it moves the figures by under 0.01 dB and
+    0.01 degrees. Without the shunt removing the nodesets or raising gmin to
+    1e-11 did not help. The case stays listed until ota_loop itself gives
+    figures at ss_bcs_cold.
 
 ctrl_check at ff_low_hot
     The transient stops at 11.013 us, 13 ns after a clock edge, on
