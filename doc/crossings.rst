@@ -107,8 +107,10 @@ ctrl_check at ff_low_hot
     "timestep too small" at node xbias.g of the bias core. ctrl_selects has
     no figure there. ``signoff sim crossings/crossings.toml ctrl_check
     --corner ff_low_hot`` with ``--at temp=124`` and with ``--at vdd=1.09``
-    (schematic) runs through with wrong_selects 0 both times. hs_ctrl is still
-    changing, so this case is to be run again with ``make crossings`` once
-    it has settled.
+    (schematic) runs through with wrong_selects 0 both times, and so do
+    scratch copies of the bench at ff_low_hot with the transient's largest
+    step cut from 10 ns to 5 ns or 2 ns. The stop is numerical. hs_ctrl is
+    still changing, so this case is to be run again with ``make crossings``
+    once it has settled.
 
 .. include:: crossings_figures.rst
