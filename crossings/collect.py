@@ -133,18 +133,18 @@ def collect(runs, config_path, limit_paths):
                 continue
             text = out_path.read_text(errors="replace")
             code = rc_path.read_text().strip()
-            tail = [line for line in text.splitlines() if line.strip()][:2]
+            message = [line for line in text.splitlines() if line.strip()][:2]
 
             # A run that exits non-zero prints its stop message on the figure line
             if code != "0":
                 results[bench, name] = {"status": "stopped", "figures": {},
-                                        "exit": code, "tail": tail}
+                                        "exit": code, "message": message}
                 continue
             figures = parse_output(text, bench, name)
             if figures is None:
                 raise CollectError(f"{bench} at {name}: exit 0 but no figure line")
             results[bench, name] = {"status": "ran", "figures": figures,
-                                    "exit": code, "tail": tail}
+                                    "exit": code, "message": message}
 
     # judge each row at each corner
     verdicts = []
@@ -159,7 +159,7 @@ def collect(runs, config_path, limit_paths):
                 verdict = result["status"]
             elif values is None:
                 verdict = "no figure"
-            elif judge(worst(values, row), row):
+            elif all(judge(value, row) for value in values):
                 verdict = "met"
             else:
                 verdict = "stretch missed" if row.get("stretch") else "missed"
@@ -174,9 +174,7 @@ def format_value(value):
 
 
 def cell_text(verdict):
-    if verdict["verdict"] == "no row":
-        return format_value(verdict["value"])
-    if verdict["verdict"] in ("met",):
+    if verdict["verdict"] in ("met", "no row"):
         return format_value(verdict["value"])
     if verdict["verdict"] in ("missed", "stretch missed"):
         return f"{format_value(verdict['value'])} ({verdict['verdict']})"
@@ -235,7 +233,7 @@ def write_rst(path, corners, benches, rows, results, verdicts):
     if stopped:
         parts.append("Runs that gave no figures:\n")
         for (bench, corner), result in stopped:
-            message = result.get("tail", [""])[0].split(":", 1)[-1].strip()
+            message = result.get("message", [""])[0].split(":", 1)[-1].strip()
             parts.append(f"- {bench} at {corner}, {result['status']}: ``{message}``")
         parts.append("")
     Path(path).write_text("\n".join(parts))
@@ -277,15 +275,17 @@ def main(argv=None):
               f"{limit_text(row)}{note}")
         if verdict["verdict"] in ("missed", "stopped", "not run", "no figure"):
             failed += 1
+    silent = 0
     for (bench, corner), result in results.items():
         if result["status"] != "ran":
+            silent += 1
             print(f"collect: {bench} at {corner} {result['status']}, exit {result.get('exit', '-')}: "
-                  + " | ".join(result.get("tail", [])))
+                  + " | ".join(result.get("message", [])))
     if args.rst:
         write_rst(args.rst, corners, benches, rows, results, verdicts)
         print(f"collect: wrote {args.rst}")
-    print(f"collect: {failed} row checks missed or gave no figure")
-    return 1 if failed else 0
+    print(f"collect: {failed} row checks missed or gave no figure, {silent} runs gave no figures")
+    return 1 if failed or silent else 0
 
 
 if __name__ == "__main__":

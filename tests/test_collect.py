@@ -90,3 +90,11 @@ def test_list_gives_every_bench_and_corner(capsys):
 
 def test_list_of_missing_config_fails(tmp_path):
     assert collect.main(["--config", str(tmp_path / "none.toml"), "--list"]) == 2
+
+
+def test_stopped_run_fails_without_judged_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "ratio"\nfigure = "amp.ratio_pct"\nmax = 0.6\nsamples = 30\n')
+    arguments = ["--runs", str(CASES / "stopped"), "--config", str(CASES / "config.toml"),
+                 "--limits", str(limits)]
+    assert collect.main(arguments) == 1
