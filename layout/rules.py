@@ -109,7 +109,8 @@ def farthest_distance(targets, ties):
             high = middle
         else:
             low = middle
-    return high, uncovered(targets, ties, low).bbox().center()
+    farthest = next(uncovered(targets, ties, low).each())
+    return high, farthest.bbox().center()
 
 
 def check_lu_b(layout, cell):
