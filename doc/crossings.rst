@@ -44,11 +44,12 @@ Results
 -------
 
 The figures below come from the schematics with nominal devices, in the run
-of ``make crossings`` on the circuits of commit a23c8f4, which later commits
-of this page leave unchanged. The first table
-holds each row's figure against its limit. current_ratio_error is a sigma
-over mismatch samples, so the nominal ratio error is listed for reference and
-not judged. The tables after it give every figure that each bench printed.
+of ``make crossings`` on the circuits of commit a23c8f4 (the commits that
+added this page changed no circuit). After the table of corners, the table
+of rows holds each row's figure against its limit. current_ratio_error is a
+sigma over mismatch samples, so the nominal ratio error is listed for
+reference and not judged. The tables after it give every figure that each
+bench printed.
 
 Of the 45 runs, 43 gave figures, and every row is met wherever a figure
 exists. The smallest margins are the OTA phase margin of 57.2 degrees at
