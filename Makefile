@@ -6,7 +6,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 DRIVES := build/clock_ctrl.spice
 XSCHEM_HOME := build/xschem_home
 
-.PHONY: all netlists test conversion signoff settings clean
+.PHONY: all netlists test conversion signoff settings crossings rules clean
 
 all: netlists
 
@@ -43,6 +43,23 @@ signoff: netlists
 # Compare the first 30 cycles at tt with a reltol 1e-4, 0.5 ns step reference
 settings: netlists
 	signoff sim sweeps/settings.toml settings_check --corner tt --out build/settings
+
+# Run every block bench at every crossing corner of the configuration, two at
+# a time, then collect the figures. Each run keeps its own folder and exit code.
+crossings: netlists
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	python3 crossings/collect.py --config crossings/crossings.toml --list >build/crossings/runs
+	xargs -P 2 -L 1 sh -c 'echo "crossings: $$0 at $$1"; \
+	    signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc' <build/crossings/runs
+	python3 crossings/collect.py --runs build/crossings --config crossings/crossings.toml \
+	    --limits signoff/hatsense.limits.toml signoff/hatsense.toml --rst doc/crossings_figures.rst
+
+# Check LU.b and the wide-metal spacing rules on every drawn cell
+rules:
+	@ls build/layout/*.gds >/dev/null 2>&1 || { echo "rules: no GDS in build/layout"; exit 1; }
+	python3 layout/rules.py build/layout/*.gds
 
 clean:
 	rm -rf build
