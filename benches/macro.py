@@ -68,8 +68,10 @@ quit 0
 """
 
 # Ramp the supply from zero in the first part, so every run starts from the
-# same state and no operating point of the whole macro is needed
-FIRST_SUPPLIES = "vdd VDD 0 PWL(0 0 1u {vdd})\nvdrive VDRV 0 PWL(0 0 1u {vdd})"
+# same state and no operating point of the whole macro is needed. The grid
+# does not reach the ramp, so each try of the first part ramps at its own rate.
+FIRST_SUPPLIES = "vdd VDD 0 PWL(0 0 {ramp} {{vdd}})\nvdrive VDRV 0 PWL(0 0 {ramp} {{vdd}})"
+RAMPS = ("1.5u", "1.2u", "1u", "0.7u")
 LATER_SUPPLIES = "vdd VDD 0 {vdd}\nvdrive VDRV 0 {vdd}"
 
 # Nodes of ideal sources, which take no initial condition
@@ -109,7 +111,7 @@ def state_lines(path):
     return "\n".join(line for line in lines if not SOURCE_NODES.search(line))
 
 
-def write_part(folder, tag, index, start, stop, settings, grid, state, environ):
+def write_part(folder, tag, index, start, stop, settings, grid, state, environ, attempt=0):
     """Deck and driver of one part. Returns the deck's path."""
     drive_path = os.path.join(folder, f"{tag}_{index}_drive.spice")
     step, offset = grid
@@ -124,7 +126,7 @@ def write_part(folder, tag, index, start, stop, settings, grid, state, environ):
         root=os.getcwd(), drive=drive_path,
         state="" if first else "* state at the end of the part before\n" + state_lines(state),
         options=settings.get("options", OPTIONS),
-        supplies=FIRST_SUPPLIES if first else LATER_SUPPLIES,
+        supplies=FIRST_SUPPLIES.format(ramp=RAMPS[attempt % len(RAMPS)]) if first else LATER_SUPPLIES,
         temperature=f"option temp={celsius}\n" if celsius is not None else "",
         vectors=VECTORS, stop_ns=(stop - start) * 1e9,
         max_step=settings.get("max_step", MAX_STEP), uic=" uic" if first else "",
@@ -158,7 +160,8 @@ def run(folder, tag, settings, environ=None):
     pieces = []
     for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
         for attempt, grid in enumerate(settings.get("grids", GRIDS)):
-            deck = write_part(folder, tag, index, start, stop, settings, grid, state, environ)
+            deck = write_part(folder, tag, index, start, stop, settings, grid, state, environ,
+                              attempt)
             log_path = f"{deck[:-3]}_try{attempt + 1}.log"
             with open(log_path, "w") as log:
                 returncode = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
