@@ -1,4 +1,5 @@
 quant_decide: DTMOS quantizer decisions and input-well forward bias
+.include build/hs_bias.spice
 
 * supply and bias
 vsup VDD 0 {vdd}

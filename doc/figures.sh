@@ -19,3 +19,9 @@ cairosvg.svg2png(url='$work/hs_quant_schematic.svg', write_to='doc/hs_quant_sche
                  output_width=2000, background_color='white')
 "
 echo "figures: wrote doc/hs_quant_schematic.png"
+
+# render the layout with the kit's layer colours
+echo "figures: layout of hs_quant"
+test -s build/layout/hs_quant.gds || { echo "figures: build/layout/hs_quant.gds is missing, run make layout"; exit 1; }
+"${PYTHON_EXE:-python3}" doc/layout_png.py build/layout/hs_quant.gds \
+    "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" doc/hs_quant_layout.png --width 2000
