@@ -3,7 +3,7 @@ Latch nodes of the drawn hs_quant loaded unequally
 
 The first extracted hs_quant passed DRC and LVS but failed
 quantizer_decision_drawn with 12 wrong decisions at every corner
-(`signoff run signoff/hs_quant.toml`). It took every decision for dn, and
+(``signoff run signoff/hs_quant.toml``). It took every decision for dn, and
 quant_offset on the extracted netlist at tt found no flip over the whole
 ramp of -60 mV to +60 mV. The routing tracks ran in the order
 clk_q, reset, dp, dn, sp, sn, so dp coupled 5.8 fF to reset and dn only
