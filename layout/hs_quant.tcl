@@ -8,12 +8,14 @@ random seed 1
 load hs_quant -silent
 box values 0 0 0 0
 
+# Round to the 5 nm grid
 set grid 0.005
 proc snapped {value} {
     global grid
     return [expr {round($value / $grid) * $grid}]
 }
 
+# Paint one rectangle
 proc rect {layer x0 y0 x1 y1} {
     box values [snapped $x0] [snapped $y0] [snapped $x1] [snapped $y1]
     paint $layer
@@ -26,6 +28,7 @@ proc via {cut lower upper x y} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Draw a vertical line 0.2 um wide
 proc vline {layer x y0 y1} {
     if {$y0 > $y1} {lassign [list $y0 $y1] y1 y0}
     rect $layer [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
@@ -64,8 +67,9 @@ set pmos_row {
 }
 
 # Routing channels: m3 tracks, gates above the row, drains, sources and wells
-# below. The latch nodes dp and dn run side by side between quiet nets, and
-# sp and sn likewise, so their coupling matches.
+# below. The latch nodes dp and dn run side by side between quiet tracks, so
+# their coupling matches. A few femtofarads more on one side is already an
+# input offset of several millivolts, as the body-driven pair is weak.
 set top_nets {clk_q reset sp sn vbp VSS dp dn}
 set bottom_nets {reset qb sp sn qa tail VSS dp dn VDD inp inn}
 set track_pitch 0.8
@@ -124,6 +128,7 @@ proc gate_via {x w} {
     return $via_y
 }
 
+# Record the drains, sources and gates of one device
 proc terminals {origin_x w l fingers drain gate source} {
     set pitch [expr {$l + 0.38}]
     if {$fingers == 1} {
@@ -158,6 +163,7 @@ set cross_x0 0.0
 set x [expr {$cross_x0 + $track_pitch * [llength $cross_nets] + 0.6}]
 
 # Place the NMOS row
+puts "hs_quant: placing devices"
 foreach {name generator w l fingers drain gate source} $nmos_row {
     lassign [place $name $generator $w $l $fingers $x] origin_x right
     terminals $origin_x $w $l $fingers $drain $gate $source
@@ -201,6 +207,7 @@ foreach item $drops {
 
 # Run each terminal to its track. A dp line runs on to the dn track, as far
 # as a dn line runs past the dp track, so the two latch nodes load alike.
+puts "hs_quant: routing [llength $drops] terminals"
 foreach item $drops {
     lassign $item channel net drop_x drop_y
     if {$channel eq "top"} {
