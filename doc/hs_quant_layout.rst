@@ -83,8 +83,8 @@ all on the extracted layout unless the row says schematic.
      - 135.0 mV (tt), 172.4 mV (slow_cold), 96.4 mV (fast_hot)
      - signoff sim with the layout key added to hatsense.toml
    * - quant_offset, nominal devices, tt
-     - -2 mV (the ramp's step is 2 mV)
-     - signoff sim of an own configuration outside signoff/
+     - -2 mV with the bench's 2 mV steps, -1.5 mV with 0.5 mV steps (schematic 0 mV)
+     - signoff sim of an own configuration outside signoff/, the finer ramp in a copy of the deck
    * - quant_offset, 30 samples, tt
      - sigma 8.52 mV (schematic 7.01 mV)
      - signoff sim of an own configuration outside signoff/
