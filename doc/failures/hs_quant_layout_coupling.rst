@@ -19,7 +19,7 @@ its neighbouring supply tracks stopped short.
 The tracks beside dp and dn (VSS, VDD and a VSS shield above dn) now run the
 whole length of the cell, dp and dn have the same span in both channels, and
 every dp line runs on to the dn track as far as a dn line runs past the dp
-track. The extracted dp and dn then carry 27.6 fF and 28.0 fF of wiring,
-quant_offset on the extracted netlist at tt gives -2 mV (the ramp's step)
-and -1.5 mV with a ramp of 0.5 mV a cycle,
-and quantizer_decision_drawn has no wrong decision at any corner.
+track. The extracted dp and dn then carry 27.6 fF and 28.0 fF of wiring.
+quant_offset on the extracted netlist at tt gives -2 mV (the ramp's step),
+and -1.5 mV with a ramp of 0.5 mV a cycle in a copy of the deck.
+quantizer_decision_drawn has no wrong decision at any corner.
