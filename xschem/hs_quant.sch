@@ -105,8 +105,9 @@ C {capa.sym} 140 -90 0 0 {name=CWP value=10f m=1 lvs_ignore=open}
 C {lab_pin.sym} 140 -60 0 0 {name=l7 lab=VSS}
 C {capa.sym} 920 -90 0 0 {name=CWN value=10f m=1 lvs_ignore=open}
 C {lab_pin.sym} 920 -60 0 1 {name=l8 lab=VSS}
-T {n-well to substrate of the
-two halves, estimate} 0 -30 0 0 0.2 0.2 {}
+T {n-well to substrate of the two
+halves, estimate, left out of
+the LVS netlist (lvs_ignore)} 0 -30 0 0 0.2 0.2 {}
 T {as CWP} 940 -40 0 0 0.2 0.2 {}
 
 T {cross-coupled pull-down and reset} 240 40 0 0 0.4 0.4 {}
