@@ -95,6 +95,10 @@ all on the extracted layout unless the row says schematic.
      - 2067 um2 (84.5 um by 24.5 um)
      - sign-off run
 
+The whole-circuit mod_run at slow_cold, with the layout key added to
+hatsense.toml, stops at its operating point. The design failure note
+"Whole-circuit run at slow_cold with the drawn hs_quant" gives the runs.
+
 Magic's extraction rules for this kit leave out the capacitance of an
 n-well to the substrate, so the extracted netlist has no well capacitance on
 inp and inn. The schematic carries an estimate of 10 fF on each input (CWP
