@@ -68,10 +68,13 @@ quit 0
 """
 
 # Ramp the supply from zero in the first part, so every run starts from the
-# same state and no operating point of the whole macro is needed. The grid
-# does not reach the ramp, so each try of the first part ramps at its own rate.
+# same state and no operating point of the whole macro is needed. At -40 C the
+# npn13G2 models stalled at a few tenths of a volt with 20 ns steps, so the
+# ramp is a part of its own with short steps, and each try ramps at its own
+# rate with its own step cap.
 FIRST_SUPPLIES = "vdd VDD 0 PWL(0 0 {ramp} {{vdd}})\nvdrive VDRV 0 PWL(0 0 {ramp} {{vdd}})"
-RAMPS = ("1.5u", "1.2u", "1u", "0.7u")
+POWER_UP_END = drive.FIRST_EDGE - 0.25 * drive.PERIOD
+RAMPS = (("1.5u", "2n"), ("1.2u", "1n"), ("1u", "2n"), ("0.7u", "0.5n"))
 LATER_SUPPLIES = "vdd VDD 0 {vdd}\nvdrive VDRV 0 {vdd}"
 
 # Nodes of ideal sources, which take no initial condition
@@ -94,11 +97,14 @@ def failed(log_path, returncode):
 
 
 def part_bounds(total_cycles, part_cycles=PART_CYCLES):
-    """Start and stop times of the parts of a run of total_cycles clock cycles."""
+    """Start and stop times of the parts of a run of total_cycles clock cycles.
+
+    The first part is the supply ramp alone, up to POWER_UP_END.
+    """
     stop = drive.FIRST_EDGE + (total_cycles + 0.6) * drive.PERIOD
     cuts = [drive.FIRST_EDGE + (cycle + CUT_PHASE) * drive.PERIOD
             for cycle in range(part_cycles, total_cycles, part_cycles)]
-    bounds = [0.0] + cuts + [stop]
+    bounds = [0.0, POWER_UP_END] + cuts + [stop]
     return list(zip(bounds[:-1], bounds[1:]))
 
 
@@ -119,6 +125,7 @@ def write_part(folder, tag, index, start, stop, settings, grid, state, environ, 
         handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
                                       start=start, stop=stop, grid_offset=offset, grid_step=step))
     first = state is None
+    ramp, ramp_step = RAMPS[attempt % len(RAMPS)]
     celsius = settings.get("celsius")
     text = DECK.format(
         title=f"{tag} part {index}", header=environ["SIGNOFF_HEADER"],
@@ -126,10 +133,11 @@ def write_part(folder, tag, index, start, stop, settings, grid, state, environ, 
         root=os.getcwd(), drive=drive_path,
         state="" if first else "* state at the end of the part before\n" + state_lines(state),
         options=settings.get("options", OPTIONS),
-        supplies=FIRST_SUPPLIES.format(ramp=RAMPS[attempt % len(RAMPS)]) if first else LATER_SUPPLIES,
+        supplies=FIRST_SUPPLIES.format(ramp=ramp) if first else LATER_SUPPLIES,
         temperature=f"option temp={celsius}\n" if celsius is not None else "",
         vectors=VECTORS, stop_ns=(stop - start) * 1e9,
-        max_step=settings.get("max_step", MAX_STEP), uic=" uic" if first else "",
+        max_step=ramp_step if first else settings.get("max_step", MAX_STEP),
+        uic=" uic" if first else "",
         record=f"{tag}_{index}.txt", next_state=f"{tag}_{index}.ic")
     deck = os.path.join(folder, f"{tag}_{index}.sp")
     with open(deck, "w") as handle:

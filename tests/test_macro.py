@@ -41,11 +41,12 @@ def test_stopped_run_fails(tmp_path):
 
 
 def test_part_bounds():
-    print("204 cycles in parts of 20 end in the middle of a ph2")
+    print("a supply ramp, then 204 cycles in parts of 20 that end in the middle of a ph2")
     bounds = macro.part_bounds(204, 20)
-    assert len(bounds) == 11
-    assert bounds[0] == (0.0, pytest.approx(2e-6 + 20.75e-6))
-    assert bounds[1][0] == bounds[0][1]
+    assert len(bounds) == 12
+    assert bounds[0] == (0.0, pytest.approx(1.75e-6))
+    assert bounds[1] == (pytest.approx(1.75e-6), pytest.approx(2e-6 + 20.75e-6))
+    assert bounds[2][0] == bounds[1][1]
     assert bounds[-1][1] == pytest.approx(2e-6 + 204.6e-6)
     assert all(stop > start for start, stop in bounds)
 
@@ -64,9 +65,13 @@ def test_state_lines(tmp_path):
 def test_first_and_later_parts(tmp_path):
     print("the first part ramps the supply with uic, a later one starts from the saved state")
     settings = {"cycles": 30, "settle": 4, "flip": None, "celsius": 85}
-    first = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 22.75e-6, settings, (1e-9, 0.0), None,
+    first = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 1.75e-6, settings, (1e-9, 0.0), None,
                                   ENVIRON)).read()
-    assert "PWL(0 0 1u {vdd})" in first and " uic\n" in first and "\n.ic " not in first
+    assert "PWL(0 0 1.5u {vdd})" in first and "\n.ic " not in first
+    assert "tran 5n 1750.0000n 0 2n uic\n" in first
+    second_try = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 1.75e-6, settings, (1e-9, 0.0),
+                                       None, ENVIRON, 1)).read()
+    assert "PWL(0 0 1.2u {vdd})" in second_try and " 0 1n uic\n" in second_try
     assert "option temp=85" in first
     state = write(tmp_path / "t_0.ic", ".ic v(xdut.vint) = 0.5\n")
     later = open(macro.write_part(str(tmp_path), "t", 1, 22.75e-6, 36.6e-6, settings, (0.5e-9, 0.17e-9),
