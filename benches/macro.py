@@ -16,17 +16,19 @@ import drive  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Second-order gear with a 20 ns step cap
+# Second-order gear, with the step cap of each try below
 OPTIONS = "method=gear maxord=2 reltol=1e-3 rshunt=1e12"
-MAX_STEP = "20n"
 
 # Each part ends in the middle of a ph2, when no logic switches
 PART_CYCLES = 20
 CUT_PHASE = 0.75
-# Breakpoint grid of each try of one part, step and offset. The 1 ns grid
-# takes two thirds of the points of the 0.5 ns one but stopped in about one
-# part in fifteen, so a part that stops is run again on finer grids.
-GRIDS = ((1e-9, 0.0), (0.5e-9, 0.0), (0.5e-9, 0.17e-9), (0.25e-9, 0.05e-9))
+# Each try of one part: breakpoint grid step and offset, and step cap. The
+# 1 ns grid takes two thirds of the points of the 0.5 ns one but stopped in
+# about one part in ten. A late decision of the quantizer at slow_cold also
+# stopped runs 35 ns to 70 ns after a rising edge, past the grid, so a part
+# that stops is run again on a finer grid with a shorter step cap.
+TRIES = ((1e-9, 0.0, "20n"), (0.5e-9, 0.0, "10n"), (0.5e-9, 0.17e-9, "5n"),
+         (0.25e-9, 0.05e-9, "2n"))
 
 VECTORS = "v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop) v(xdut.vint) v(xdut.vg) i(vdd)"
 
@@ -117,10 +119,12 @@ def state_lines(path):
     return "\n".join(line for line in lines if not SOURCE_NODES.search(line))
 
 
-def write_part(folder, tag, index, start, stop, settings, grid, state, environ, attempt=0):
-    """Deck and driver of one part. Returns the deck's path."""
+def write_part(folder, tag, index, start, stop, settings, attempt, state, environ):
+    """Deck and driver of one try of one part. Returns the deck's path."""
     drive_path = os.path.join(folder, f"{tag}_{index}_drive.spice")
-    step, offset = grid
+    tries = settings.get("tries", TRIES)
+    step, offset, max_step = tries[attempt % len(tries)]
+    max_step = settings.get("max_step", max_step)
     with open(drive_path, "w") as handle:
         handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
                                       start=start, stop=stop, grid_offset=offset, grid_step=step))
@@ -136,7 +140,7 @@ def write_part(folder, tag, index, start, stop, settings, grid, state, environ, 
         supplies=FIRST_SUPPLIES.format(ramp=ramp) if first else LATER_SUPPLIES,
         temperature=f"option temp={celsius}\n" if celsius is not None else "",
         vectors=VECTORS, stop_ns=(stop - start) * 1e9,
-        max_step=ramp_step if first else settings.get("max_step", MAX_STEP),
+        max_step=ramp_step if first else max_step,
         uic=" uic" if first else "",
         record=f"{tag}_{index}.txt", next_state=f"{tag}_{index}.ic")
     deck = os.path.join(folder, f"{tag}_{index}.sp")
@@ -158,8 +162,8 @@ def load_record(path):
 def run(folder, tag, settings, environ=None):
     """Run a whole-macro transient part by part. Returns the path of its whole record.
 
-    A part that stops is run again from the same saved state on the next grid
-    of GRIDS.
+    A part that stops is run again from the same saved state with the next
+    settings of TRIES.
     """
     environ = os.environ if environ is None else environ
     total = settings["settle"] + settings["cycles"]
@@ -167,9 +171,8 @@ def run(folder, tag, settings, environ=None):
     header = None
     pieces = []
     for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
-        for attempt, grid in enumerate(settings.get("grids", GRIDS)):
-            deck = write_part(folder, tag, index, start, stop, settings, grid, state, environ,
-                              attempt)
+        for attempt in range(len(settings.get("tries", TRIES))):
+            deck = write_part(folder, tag, index, start, stop, settings, attempt, state, environ)
             log_path = f"{deck[:-3]}_try{attempt + 1}.log"
             with open(log_path, "w") as log:
                 returncode = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
@@ -180,7 +183,7 @@ def run(folder, tag, settings, environ=None):
             print(f"macro: {tag} part {index} try {attempt + 1} failed: {reasons[0]}",
                   file=sys.stderr)
         else:
-            raise RunError(f"{tag} part {index} failed on every grid")
+            raise RunError(f"{tag} part {index} failed in every try")
         print(f"macro: {tag} part {index} done, {stop * 1e6:.2f} us", file=sys.stderr)
         header, rows = load_record(os.path.join(folder, f"{tag}_{index}.txt"))
         rows[:, 0] += start

@@ -65,20 +65,23 @@ def test_state_lines(tmp_path):
 def test_first_and_later_parts(tmp_path):
     print("the first part ramps the supply with uic, a later one starts from the saved state")
     settings = {"cycles": 30, "settle": 4, "flip": None, "celsius": 85}
-    first = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 1.75e-6, settings, (1e-9, 0.0), None,
+    first = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 1.75e-6, settings, 0, None,
                                   ENVIRON)).read()
     assert "PWL(0 0 1.5u {vdd})" in first and "\n.ic " not in first
     assert "tran 5n 1750.0000n 0 2n uic\n" in first
-    second_try = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 1.75e-6, settings, (1e-9, 0.0),
-                                       None, ENVIRON, 1)).read()
+    second_try = open(macro.write_part(str(tmp_path), "t", 0, 0.0, 1.75e-6, settings, 1,
+                                       None, ENVIRON)).read()
     assert "PWL(0 0 1.2u {vdd})" in second_try and " 0 1n uic\n" in second_try
     assert "option temp=85" in first
     state = write(tmp_path / "t_0.ic", ".ic v(xdut.vint) = 0.5\n")
-    later = open(macro.write_part(str(tmp_path), "t", 1, 22.75e-6, 36.6e-6, settings, (0.5e-9, 0.17e-9),
+    later = open(macro.write_part(str(tmp_path), "t", 1, 22.75e-6, 36.6e-6, settings, 0,
                                   state, ENVIRON)).read()
     assert ".ic v(xdut.vint) = 0.5" in later and " uic" not in later
     assert "vdd VDD 0 {vdd}" in later
     assert "tran 5n 13850.0000n 0 20n\n" in later
+    third = open(macro.write_part(str(tmp_path), "t", 1, 22.75e-6, 36.6e-6, settings, 2,
+                                  state, ENVIRON)).read()
+    assert "tran 5n 13850.0000n 0 5n\n" in third
 
 
 def test_garbled_record_fails(tmp_path):
