@@ -47,20 +47,26 @@ def step_points(cycle_high_from, cycle_low_from, start_high):
     return sorted(points)
 
 
-def grid_points(cycles, first=FIRST_EDGE, offset=0.0, step=GRID_STEP):
+def grid_points(cycles, first=FIRST_EDGE, offset=0.0, step=GRID_STEP, dense=()):
     """Breakpoints after each clock edge, alternating 0 and 1 mV, moved late by offset.
 
-    A step of zero gives no breakpoints.
+    A step of zero gives no breakpoints after the edges. Each entry of dense,
+    (centre, half width, step), adds breakpoints around one time as well.
     """
+    times = set()
+    if step:
+        count = int(round(GRID_SPAN / step))
+        for start, _ in clock_edges(cycles, first):
+            times.update(round(start + offset + index * step, 15) for index in range(count + 1))
+    for centre, half_width, dense_step in dense:
+        count = int(round(2 * half_width / dense_step))
+        times.update(round(centre - half_width + index * dense_step, 15)
+                     for index in range(count + 1))
     points = [(0.0, 0.0)]
-    if not step:
-        return points
     level = 0.0
-    count = int(round(GRID_SPAN / step))
-    for start, _ in clock_edges(cycles, first):
-        for index in range(count + 1):
-            level = 1e-3 - level
-            points.append((start + offset + index * step, level))
+    for time in sorted(moment for moment in times if moment > 0):
+        level = 1e-3 - level
+        points.append((time, level))
     return points
 
 
@@ -99,7 +105,8 @@ def pwl(name, plus, minus, points, scale):
     return "\n".join(lines)
 
 
-def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid_step=GRID_STEP):
+def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid_step=GRID_STEP,
+               dense=()):
     """The driver subcircuit of one run, or of the part of it from start to stop."""
     # The conversion's own cycle 0 keeps rst_int high, as after hs_decim's wait
     total = settle + cycles
@@ -110,7 +117,8 @@ def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid
     sources = [("vclk", "clk_src", clock_points(total), "vdd"),
                ("vrst", "rst_src", reset, "vdd"),
                ("vchop", "chop_src", chop, "vdd"),
-               ("vgrid", "grid", grid_points(total, offset=grid_offset, step=grid_step), None)]
+               ("vgrid", "grid", grid_points(total, offset=grid_offset, step=grid_step, dense=dense),
+                None)]
     out = [
         f"* hatsense drivers, {settle} settling cycles and {cycles} converting cycles,"
         f" {start * 1e6:g} us to {stop * 1e6:g} us",

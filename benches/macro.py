@@ -24,11 +24,18 @@ PART_CYCLES = 20
 CUT_PHASE = 0.75
 # Each try of one part: breakpoint grid step and offset, and step cap. The
 # 1 ns grid takes two thirds of the points of the 0.5 ns one but stopped in
-# about one part in ten. A late decision of the quantizer at slow_cold also
-# stopped runs 35 ns to 70 ns after a rising edge, past the grid, so a part
-# that stops is run again on a finer grid with a shorter step cap.
+# about one part in ten. A slow decision of the quantizer also stopped runs
+# 30 ns to 55 ns after a rising edge, past the grid, at the same instant in
+# every try. So a part that stops is run again on a finer grid, with dense
+# breakpoints around every time at which a try of that part stopped.
 TRIES = ((1e-9, 0.0, "20n"), (0.5e-9, 0.0, "10n"), (0.5e-9, 0.17e-9, "5n"),
-         (0.25e-9, 0.05e-9, "2n"))
+         (0.5e-9, 0.0, "5n"), (0.25e-9, 0.05e-9, "2n"), (0.25e-9, 0.0, "2n"))
+# Dense breakpoints from 20 ns before a stop to 10 ns after it
+DENSE_BEFORE = 20e-9
+DENSE_AFTER = 10e-9
+DENSE_STEP = 0.05e-9
+
+STOP_TIME = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 
 VECTORS = "v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop) v(xdut.vint) v(xdut.vg) i(vdd)"
 
@@ -98,6 +105,13 @@ def failed(log_path, returncode):
     return [line.strip() for line in lines if FAILURES.search(line)]
 
 
+def stop_time(log_path):
+    """Time at which a run stopped on "timestep too small", None when it did not."""
+    with open(log_path) as handle:
+        match = STOP_TIME.search(handle.read())
+    return float(match.group(1)) if match else None
+
+
 def part_bounds(total_cycles, part_cycles=PART_CYCLES):
     """Start and stop times of the parts of a run of total_cycles clock cycles.
 
@@ -119,15 +133,21 @@ def state_lines(path):
     return "\n".join(line for line in lines if not SOURCE_NODES.search(line))
 
 
-def write_part(folder, tag, index, start, stop, settings, attempt, state, environ):
-    """Deck and driver of one try of one part. Returns the deck's path."""
+def write_part(folder, tag, index, start, stop, settings, attempt, state, environ, stops=()):
+    """Deck and driver of one try of one part. Returns the deck's path.
+
+    stops holds the times, in the run's own time, at which earlier tries stopped.
+    """
     drive_path = os.path.join(folder, f"{tag}_{index}_drive.spice")
     tries = settings.get("tries", TRIES)
     step, offset, max_step = tries[attempt % len(tries)]
     max_step = settings.get("max_step", max_step)
+    dense = [(moment + (DENSE_AFTER - DENSE_BEFORE) / 2, (DENSE_AFTER + DENSE_BEFORE) / 2,
+              DENSE_STEP) for moment in stops]
     with open(drive_path, "w") as handle:
         handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
-                                      start=start, stop=stop, grid_offset=offset, grid_step=step))
+                                      start=start, stop=stop, grid_offset=offset, grid_step=step,
+                                      dense=dense))
     first = state is None
     ramp, ramp_step = RAMPS[attempt % len(RAMPS)]
     celsius = settings.get("celsius")
@@ -171,8 +191,10 @@ def run(folder, tag, settings, environ=None):
     header = None
     pieces = []
     for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
+        stops = []
         for attempt in range(len(settings.get("tries", TRIES))):
-            deck = write_part(folder, tag, index, start, stop, settings, attempt, state, environ)
+            deck = write_part(folder, tag, index, start, stop, settings, attempt, state, environ,
+                              stops)
             log_path = f"{deck[:-3]}_try{attempt + 1}.log"
             with open(log_path, "w") as log:
                 returncode = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
@@ -180,6 +202,9 @@ def run(folder, tag, settings, environ=None):
             reasons = failed(log_path, returncode)
             if not reasons:
                 break
+            moment = stop_time(log_path)
+            if moment is not None:
+                stops.append(start + moment)
             print(f"macro: {tag} part {index} try {attempt + 1} failed: {reasons[0]}",
                   file=sys.stderr)
         else:

@@ -20,6 +20,14 @@ xquant VDD VSS vbp vint vq clk_q qa qb hs_quant
 xctrl VDD VSS clk rst_int chop qa qb clk_q bs sel_a sel_b p_vg p_inv v_vg v_inv v_lo v_hi_n
 + i_nor i_nor_n i_swp i_swp_n rst rst_n hs_ctrl
 
+* n-well to substrate capacitance of hs_quant's two input wells (estimate).
+* Magic's extraction rules for this kit leave it out, so it is added here for
+* the drawn quantizer and its LVS schematic alike. Without it the decision
+* kicked vq and vint so hard that whole-circuit transients stopped within a
+* few cycles.
+cw_inp_well vint VSS 10f
+cw_inn_well vq VSS 10f
+
 * estimated wire loads between blocks, about 0.1 fF/um of Metal2
 cw_vbe vbe VSS 10f
 cw_vg vg VSS 15f

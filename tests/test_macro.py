@@ -110,3 +110,26 @@ def test_mean_current(tmp_path):
     assert supply.mean_current(str(path), 2e-6, 8e-6) == pytest.approx(35e-6, rel=1e-3)
     with pytest.raises(bitstream.WaveformError):
         supply.mean_current(str(path), 2e-6, 12e-6)
+
+
+def test_stop_time(tmp_path):
+    print("the time of a stop is read from the log, none from a clean one")
+    log = write(tmp_path / "s.log", "doAnalyses: TRAN:  Timestep too small; time = 9.28416e-06, "
+                "timestep = 2.5e-20: trouble with node trim4\n")
+    assert macro.stop_time(log) == pytest.approx(9.28416e-6)
+    assert macro.stop_time(write(tmp_path / "c.log", "Total elapsed time = 3\n")) is None
+
+
+def test_dense_breakpoints_around_a_stop(tmp_path):
+    print("a try after a stop at 30.3 us has breakpoints every 0.05 ns from 20 ns before it to 10 ns after")
+    settings = {"cycles": 40, "settle": 4, "flip": None}
+    macro.write_part(str(tmp_path), "t", 1, 22.75e-6, 42.75e-6, settings, 1,
+                     write(tmp_path / "s.ic", ".ic v(a) = 1\n"), ENVIRON, stops=[30.3e-6])
+    text = (tmp_path / "t_1_drive.spice").read_text()
+    grid = text[text.index("vgrid"):text.index("rgrid")]
+    times = [float(word[:-1]) for word in grid.replace("+", " ").split() if word.endswith("n")]
+    local = 30.3e-6 - 22.75e-6
+    near = [time for time in times if abs(time * 1e-9 - local) < 25e-9]
+    assert min(near) == pytest.approx((local - 20e-9) * 1e9, abs=1e-3)
+    assert max(near) == pytest.approx((local + 10e-9) * 1e9, abs=1e-3)
+    assert len(near) == 601
