@@ -45,7 +45,7 @@ settings: netlists
 	signoff sim sweeps/settings.toml settings_check --corner tt --out build/settings
 
 # Run every block bench at every crossing corner of the configuration, two at
-# a time, then collect the figures. Each run keeps its own folder and exit code.
+# a time, then collect signoff's tables. Each run keeps its own folder and exit code.
 crossings: netlists
 	rm -rf build/crossings
 	mkdir -p build/crossings
@@ -54,7 +54,7 @@ crossings: netlists
 	    signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
 	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc' <build/crossings/runs
 	python3 crossings/collect.py --runs build/crossings --config crossings/crossings.toml \
-	    --limits signoff/hatsense.limits.toml signoff/hatsense.toml --rst doc/crossings_figures.rst
+	    --rst doc/crossings_figures.rst
 
 # Check LU.b and the wide-metal spacing rules on every drawn cell
 rules:

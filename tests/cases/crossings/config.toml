@@ -16,3 +16,24 @@ temp = 125
 [[bench]]
 name = "amp"
 deck = "amp.sp"
+
+[[spec]]
+name = "gain"
+figure = "amp.gain_db"
+min = 55
+unit = "dB"
+about = "open-loop gain, lowest of hold | reset"
+
+[[spec]]
+name = "offset"
+figure = "amp.offset_mv"
+max = 3
+unit = "mV"
+
+[[spec]]
+name = "swing"
+figure = "amp.swing_v"
+min = 0.8
+unit = "V"
+stretch = true
+about = "output swing"
