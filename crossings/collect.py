@@ -10,6 +10,7 @@ from pathlib import Path
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ECHO_LINE = re.compile(r"(?im)^\s*echo\s+[\"']?\s*([A-Za-z_]\w*)\s*=")
 MET_STATUS = re.compile(r"^met\b")
 
 
@@ -76,12 +77,17 @@ def parse_table(text, rows, where):
     return found
 
 
-def parse_figures(text, where):
+def echoed_names(deck):
+    """Names that the deck echoes as 'name = value'."""
+    return set(ECHO_LINE.findall(deck))
+
+
+def parse_figures(text, names, where):
     """Return {name: [value text]} from the 'name = value' lines of an ngspice log."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
-        if not match:
+        if not match or match[1] not in names:
             continue
         name, value = match.groups()
         try:
@@ -131,12 +137,13 @@ def read_run(runs, bench, corner, rows):
     else:
         run["problems"].append("no spec/table.md")
 
-    # read the figures from the ngspice log
+    # read the echoed figures from the ngspice log, not the measures that ngspice prints
     logs = sorted((base / "spec" / bench).glob("*/run.log"))
     if len(logs) > 1:
         raise CollectError(f"{where}: {len(logs)} ngspice logs")
-    if logs:
-        run["figures"] = parse_figures(logs[0].read_text(errors="replace"), where)
+    if logs and (logs[0].parent / "run.sp").is_file():
+        names = echoed_names((logs[0].parent / "run.sp").read_text(errors="replace"))
+        run["figures"] = parse_figures(logs[0].read_text(errors="replace"), names, where)
     if not run["figures"]:
         run["problems"].append("no figures in the ngspice log")
     return run

@@ -42,7 +42,7 @@ def test_known_table_gives_known_rows():
 def test_known_log_gives_known_figures():
     figures = results(CASES / "good")["amp", "cold"]["figures"]
     assert figures["gain_db"] == ["60.5"]
-    assert figures["settle_time"] == ["2.134000e-06"]
+    assert "settle_time" not in figures
     assert "note" not in figures and "TEMP" not in figures
     assert results(CASES / "good")["amp", "hot"]["figures"]["offset_mv"] == ["2.5"]
 
@@ -117,6 +117,18 @@ def test_missing_log_fails(tmp_path):
     (runs / "amp.hot" / "spec" / "amp" / "hot" / "run.log").unlink()
     assert results(runs)["amp", "hot"]["problems"] == ["no figures in the ngspice log"]
     assert run(runs, tmp_path) == 1
+
+
+def test_missing_deck_gives_no_figures(tmp_path):
+    runs = copy_of("good", tmp_path)
+    (runs / "amp.cold" / "spec" / "amp" / "cold" / "run.sp").unlink()
+    assert results(runs)["amp", "cold"]["problems"] == ["no figures in the ngspice log"]
+    assert run(runs, tmp_path) == 1
+
+
+def test_echoed_names_of_deck():
+    deck = 'x\n.control\necho "gain_db = $&g"\n  echo offset_mv = $&o\nmeas tran t1 when v(a)=0.5\n.endc\n'
+    assert collect.echoed_names(deck) == {"gain_db", "offset_mv"}
 
 
 def test_missing_run_fails(tmp_path):
