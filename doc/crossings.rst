@@ -22,19 +22,29 @@ Running the crossings
 
 crossings/crossings.toml holds the nine corners and the five block benches
 (bias_startup, frontend_ratio, ota_loop, quant_decide, ctrl_check) with
-nominal devices. It lies outside signoff/, so CI never runs it. To run every
-bench at every crossing, type::
+nominal devices. It also repeats every row of the specification, locked or
+the project's own, that these benches measure at nominal devices:
+quantizer_decision, quantizer_forward_bias, quantizer_decision_low_cm
+(stretch), ota_dc_gain, ota_phase_margin, bias_startup, ctrl_selects and
+ctrl_steering. The copies keep the figure, limit and unit of the original
+row but no supply or temperature condition, because each crossing sets its
+own. The mismatch rows (quantizer_offset, current_ratio_error, ota_offset)
+are not run at the crossings. The file lies outside signoff/, so CI never
+runs it. To run every bench at every crossing, type::
 
     make crossings
 
 The target netlists the schematics, runs the 45 pairs with ``signoff sim``,
 two at a time, each in its own folder build/crossings/BENCH.CORNER, and then
-calls crossings/collect.py. The script holds each printed figure to its row
-in signoff/hatsense.limits.toml or signoff/hatsense.toml, prints one line a
-row and corner, and rewrites doc/crossings_figures.rst. It exits non-zero
-when a row is missed or a run gives no figures, so a stopped run never
-passes. On 8 cores shared with other simulations the whole target took 9
-to 11 minutes in three runs.
+calls crossings/collect.py. signoff judges each row in each run and writes
+spec/table.md into the run's folder. The script judges nothing itself. It
+copies the value, limit and status of every row from those tables, takes
+the other figures from the ``name = value`` lines that each deck echoes into
+its ngspice log, and rewrites doc/crossings_figures.rst. It exits non-zero
+when a run exits non-zero or leaves no table or no figures, and when a row's
+status is anything but met. Note that a stretch row that signoff marks
+missed also fails the target, although it gates nothing in signoff itself.
+On 8 cores shared with other simulations the whole target took 14 minutes.
 
 To repeat one run while you mend a block, type for example::
 
@@ -44,35 +54,42 @@ Results
 -------
 
 The figures below come from the schematics with nominal devices, in the run
-of ``make crossings`` on the circuits of commit a23c8f4 (the commits that
-added this page changed no circuit). After the table of corners, the table
-of rows holds each row's figure against its limit. current_ratio_error is a
-sigma over mismatch samples, so the nominal ratio error is listed for
-reference and not judged. The tables after it give every figure that each
-bench printed.
+of ``make crossings`` on commit 5e7f2f5. After the table of corners, the
+table of rows gives each row at each corner exactly as signoff wrote it in
+the run's spec/table.md. The table of runs gives each exit code, and the
+tables after it give every figure that each bench echoed.
 
-Of the 45 runs, 43 gave figures, and every row is met wherever a figure
-exists. The smallest margins are the OTA phase margin of 57.2 degrees at
-ss_bcs_hot (reset configuration), the quantizer forward bias of 169 mV at
-ss_bcs_cold, and the 0.274 V left across the front end's unit current
-source at hbtw_resb_cold. The crossed R8 pairs move the bias core current
-from 0.70 uA (hbtb_resw_cold) to 1.50 uA (hbtw_resb_hot) and the front
-end's unit current from 0.66 uA to 1.35 uA between the same two corners. No
-block stops working there.
+Of the 45 runs, 44 gave figures, and signoff marks every row met at every
+corner where a figure exists. The smallest margins are the OTA phase margin
+of 57.2 degrees at ss_bcs_hot (reset configuration), the quantizer forward
+bias of 169 mV at ss_bcs_cold, and the 0.274 V left across the front end's
+unit current source at hbtw_resb_cold. The crossed R8 pairs move the bias
+core current from 0.70 uA (hbtb_resw_cold) to 1.50 uA (hbtw_resb_hot) and
+the front end's unit current from 0.66 uA to 1.35 uA between the same two
+corners. No block stops working there.
 
-Two runs stop without figures, so two rows have no figure at one crossing:
+hs_ctrl now runs through at every crossing, ff_low_hot included, where the
+earlier version stopped on "timestep too small" at 11.013 us. ctrl_check
+finds no wrong select value and no overlap (ctrl_selects) and no extra
+change of sel_a or sel_b in any half cycle (ctrl_steering) at all nine
+corners. The shortest phase gap is 3.95 ns (ph2 to ph1 at ff_wcs_cold),
+and the last change of bs comes 14.2 ns (ff_low_hot) to 19.0 ns
+(ss_bcs_cold) after the rising clock edge.
+
+One run stops without figures:
 
 ota_loop at ss_bcs_cold
     The operating point diverges to NaN through gmin and source stepping,
-    and the transient operating point then stops on "timestep too small",
-    naming the npn13G2 of the hold configuration's front end. ota_dc_gain
-    and ota_phase_margin have no figure there. The failure follows slow MOS
-    with fast resistors when cold. Single runs of the same bench outside the
-    target (schematic) gave the figures below. The first two are ``signoff
-    sim crossings/crossings.toml ota_loop --corner ss_bcs_cold --at
-    temp=T``. The next three ran the bench at a corner added to a scratch
-    copy of the configuration, and the last three ran a scratch copy of the
-    bench with one option added.
+    and the transient operating point then stops on "timestep too small"
+    (exit 1, ota_dc_gain and ota_phase_margin not measured). It still stops
+    because ota_loop has no shunt resistance on its nodes yet. The failure
+    follows slow MOS with fast resistors when cold. Single runs of the same
+    bench outside the target (schematic), made on commit a23c8f4, gave the
+    figures below. ota_loop and the five leaf schematics are the same at
+    5e7f2f5. The first two are ``signoff sim crossings/crossings.toml
+    ota_loop --corner ss_bcs_cold --at temp=T``. The next three ran the
+    bench at a corner added to a scratch copy of the configuration, and the
+    last three ran a scratch copy of the bench with one option added.
 
     .. list-table::
        :header-rows: 1
@@ -102,16 +119,5 @@ ota_loop at ss_bcs_cold
     0.01 degrees. Without the shunt removing the nodesets or raising gmin to
     1e-11 did not help. The case stays listed until ota_loop itself gives
     figures at ss_bcs_cold.
-
-ctrl_check at ff_low_hot
-    The transient stops at 11.013 us, 13 ns after a clock edge, on
-    "timestep too small" at node xbias.g of the bias core. ctrl_selects has
-    no figure there. ``signoff sim crossings/crossings.toml ctrl_check
-    --corner ff_low_hot`` with ``--at temp=124`` and with ``--at vdd=1.09``
-    (schematic) runs through with wrong_selects 0 both times, and so do
-    scratch copies of the bench at ff_low_hot with the transient's largest
-    step cut from 10 ns to 5 ns or 2 ns. The stop is numerical. hs_ctrl is
-    still changing, so this case is to be run again with ``make crossings``
-    once it has settled.
 
 .. include:: crossings_figures.rst
