@@ -10,9 +10,12 @@ EDGE = 1e-9
 FIRST_EDGE = 2e-6
 # rst_int and chop move this long after a rising clock edge, like hs_decim's flops
 LOGIC_DELAY = 0.5e-9
-# breakpoints every GRID_STEP for GRID_SPAN after each clock edge
+# breakpoints every GRID_STEP for a span after each clock edge. The span after
+# a rising edge covers the quantizer's decision, which the drawn quantizer
+# takes 33 ns to 38 ns after the edge at tt and up to 55 ns at slow_cold.
 GRID_STEP = 0.5e-9
-GRID_SPAN = 24e-9
+GRID_SPAN_RISE = 64e-9
+GRID_SPAN_FALL = 24e-9
 
 
 def clock_edges(cycles, first=FIRST_EDGE):
@@ -55,8 +58,8 @@ def grid_points(cycles, first=FIRST_EDGE, offset=0.0, step=GRID_STEP, dense=()):
     """
     times = set()
     if step:
-        count = int(round(GRID_SPAN / step))
-        for start, _ in clock_edges(cycles, first):
+        for start, rising in clock_edges(cycles, first):
+            count = int(round((GRID_SPAN_RISE if rising else GRID_SPAN_FALL) / step))
             times.update(round(start + offset + index * step, 15) for index in range(count + 1))
     for centre, half_width, dense_step in dense:
         count = int(round(2 * half_width / dense_step))
