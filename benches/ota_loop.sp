@@ -42,6 +42,11 @@ Lservo vint net 1e12
 
 Vdd VDD 0 {vdd}
 
+* Shunt every node with 1e14 ohm. Without it the reset cell's operating point
+* ended in NaN at slow_cold once the input pair was 96 um wide, in every
+* stepping method, while the same circuit converged in ota_offset.
+.option rshunt=1e14
+
 * Break each loop at the OTA's inverting input with a series voltage and a shunt current source
 
 * Transfer: ph2 with b = 0, c = 0 (C_ptat to vinv, C_vbe parked on vg and VSS)

@@ -17,3 +17,58 @@ ota_loop at every corner (schematic):
 Both were backed out. With the bias lines decoupled later, the sign-off run gives 3.16 mV at 3 sigma, and the row stays in signoff/pending. A third
 attempt must move the mirror pole as well, for example with a cascoded
 mirror whose gate node is driven from a low impedance.
+
+Third attempt
+-------------
+
+A threshold step of 1 mV on each device in turn, in the unity-feedback
+operating point at tt, gave the input-referred share of each group. Weighted
+with the kit's Pelgrom coefficients (3.9 mV um for NMOS, 2.2 mV um for PMOS)
+they were 0.56 mV sigma for the input pair, 0.49 mV for the PMOS mirror and
+0.46 mV for the branch sinks, 0.88 mV in all. The mirror and the sinks are
+referred to the input through their gm over that of the input pair, so the
+attempt raised the input pair's gm instead of the mirror's area:
+
+- The tail went from five to seven vbn units (3.7 uA a side), so the input
+  pair's gm rose by about 40 % while the mirror carries 5.7 uA against
+  4.5 uA. Its gm and so its pole rose by about 10 % with the same gate area.
+- Each input side went from 96 to 192 um2, drawn as two 48u/2u halves, which
+  also suits a common-centroid layout.
+- The compensation went from ten to sixteen 50 fF units to hold the reset
+  crossover where it was.
+
+A larger mirror on top of this (12u/3u) brought the offset to 2.06 mV at
+3 sigma, but the phase margin fell to 47.6 degrees at fast_hot, and it was
+dropped.
+
+Results of the final schematic (ota_offset with 30 samples at tt, ota_loop at
+each corner, schematic, no wire-load estimates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - offset, mV at 3 sigma (worst side)
+     - 3.16
+     - 1.72
+   * - offset sigma, mV
+     - 1.00
+     - 0.56
+   * - DC gain, dB (tt, slow_cold, fast_hot)
+     - 67.4, 69.2, 63.4
+     - 69.4, 71.1, 65.3
+   * - phase margin, degrees (tt, slow_cold, fast_hot)
+     - 60.6, 63.0, 58.1
+     - 60.6, 62.5, 58.2
+   * - transfer crossover at slow_cold, MHz
+     - 4.05
+     - 3.65
+   * - OTA supply current at tt, uA
+     - 11.09
+     - 13.23
+
+The row meets its bound. The OTA draws 2.1 uA more, and the transfer
+crossover at slow_cold (3.65 MHz, tau 44 ns) still settles a ph2 of 480 ns to
+1e-4.
