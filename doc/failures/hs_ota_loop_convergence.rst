@@ -11,5 +11,7 @@ iterations did not help.
 
 Two changes together made it converge: each input side is drawn as two
 48u/2u devices rather than one of 96 um, and the deck shunts every node with
-1e14 ohm (option rshunt), which draws 10 fA at 1 V. Neither was enough
-alone.
+1e14 ohm (option rshunt), which draws 10 fA at 1 V. The split devices
+without the shunt still failed. The shunt with one 96 um device a side
+converged with 14 compensation units but not with 18, so the convergence
+stays fragile and is worth checking after every change of the cell.
