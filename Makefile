@@ -4,8 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := hs_bias hs_frontend hs_scnet hs_ota hs_quant
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 XSCHEM_HOME := build/xschem_home
+LAYOUTS := hs_ota
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists test conversion signoff clean
+.PHONY: all netlists layout test conversion signoff clean
 
 all: netlists
 
@@ -23,6 +25,17 @@ build/%.spice: xschem/%.sch | build
 
 build:
 	mkdir -p build
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+# Draw one cell with its Magic script, headless. Magic leaves EXTBlock out
+# of the GDS, and without it an rppd is no device.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_GDS=$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@
 
 test: netlists
 	python3 -m pytest -q tests
