@@ -41,6 +41,12 @@ proc gen {x y device params} {
     getcell [dict get $generated $key] child 0 0 parent [um $x] [um $y]
 }
 
+# Draw a substrate tie, with contacts held 0.2 um inside its diffusion
+proc tie {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
 # Channel geometry
 set nets {VDD VSS vbp vbn vinv vg vint mirror fold1 fold2 vcp vcn tail sink1 sink2 lift shift
           s10 s11 s12 s13 s20 s21 s22 s23}
@@ -66,7 +72,7 @@ proc mos {name type w l x row nets} {
     global y_top y_bot
     lassign $nets d g s
     if {$row eq "top"} {
-        set y [expr {$y_top + 2.5 + $w / 2.0}]
+        set y [expr {$y_top + 3.5 + $w / 2.0}]
         set contacts {topc 1 botc 0}
         set gy [expr {$y + $w / 2.0 + 0.1}]
     } else {
@@ -74,9 +80,15 @@ proc mos {name type w l x row nets} {
         set contacts {topc 0 botc 1}
         set gy [expr {$y - $w / 2.0 - 0.1}]
     }
-    set guard [expr {$type eq "pmos" ? 1 : 0}]
+    # A PMOS gets its n-well ring, and gate contacts at both ends, since with
+    # one the ring comes too close for the pSD enclosure of the gate
+    set guard 0
+    if {$type eq "pmos"} {
+        set guard 1
+        set contacts {topc 1 botc 1}
+    }
     gen $x $y sg13g2::sg13_lv_$type [list w $w l $l nf 1 guard $guard {*}$contacts]
-    set dx [expr {$l / 2.0 + 0.19}]
+    set dx [expr {$l / 2.0 + ($type eq "pmos" ? 0.24 : 0.19)}]
     term $d [expr {$x - $dx}] $y $row
     term $g $x $gy $row
     term $s [expr {$x + $dx}] $y $row
@@ -146,16 +158,20 @@ set x [expr {$x + [rppd 20 17 $x {shift VSS}] + 4.0}]
 # Compensation array, sixteen 50 fF units. The generator joins the plates of
 # each column only, so bars in TopMetal1 and Metal5 join the columns.
 set cx [expr {$x + 17.0}]
-set cy [expr {$y_top + 22.0}]
+set cy [expr {$y_top + 25.0}]
 gen $cx $cy sg13g2::cap_cmim {w 5.77 l 5.77 nx 4 ny 4}
+foreach column {-11.355 -3.785 3.785 11.355} {
+    set tx [expr {$cx + $column}]
+    rect metal6 [expr {$tx - 0.82}] [expr {$cy - 17.5}] [expr {$tx + 0.82}] [expr {$cy - 15.14}]
+    rect metal6 [expr {$tx - 1.45}] [expr {$cy - 20.4}] [expr {$tx + 1.45}] [expr {$cy - 17.5}]
+    rect via5 [expr {$tx - 1.0}] [expr {$cy - 19.95}] [expr {$tx + 1.0}] [expr {$cy - 17.95}]
+    rect via4 [expr {$tx - 0.5}] [expr {$cy - 19.45}] [expr {$tx + 0.5}] [expr {$cy - 18.45}]
+}
+rect metal4 [expr {$cx - 11.855}] [expr {$cy - 19.45}] [expr {$cx + 11.855}] [expr {$cy - 18.45}]
 set tx [expr {$cx - 11.355}]
-rect metal6 [expr {$cx - 12.175}] [expr {$cy - 16.78}] [expr {$cx + 12.175}] [expr {$cy - 15.14}]
-rect metal6 [expr {$tx - 0.82}] [expr {$cy - 19.0}] [expr {$tx + 0.82}] [expr {$cy - 15.14}]
-rect via5 [expr {$tx - 0.82}] [expr {$cy - 19.0}] [expr {$tx + 0.82}] [expr {$cy - 17.36}]
-rect via4 [expr {$tx - 0.5}] [expr {$cy - 18.68}] [expr {$tx + 0.5}] [expr {$cy - 17.68}]
-rect via3 [expr {$tx - 0.5}] [expr {$cy - 18.68}] [expr {$tx + 0.5}] [expr {$cy - 17.68}]
-rect via2 [expr {$tx - 0.5}] [expr {$cy - 18.68}] [expr {$tx + 0.5}] [expr {$cy - 17.68}]
-term vint $tx [expr {$cy - 18.18}] top
+rect via3 [expr {$tx - 0.5}] [expr {$cy - 19.45}] [expr {$tx + 0.5}] [expr {$cy - 18.45}]
+rect via2 [expr {$tx - 0.5}] [expr {$cy - 19.45}] [expr {$tx + 0.5}] [expr {$cy - 18.45}]
+term vint $tx [expr {$cy - 18.95}] top
 rect metal5 [expr {$cx - 14.84}] [expr {$cy + 14.84}] [expr {$cx + 14.84}] [expr {$cy + 16.5}]
 set bx [expr {$cx + 17.0}]
 rect metal5 [expr {$cx + 14.84}] [expr {$cy - 1.0}] [expr {$bx + 0.5}] [expr {$cy + 1.0}]
@@ -165,13 +181,18 @@ rect via2 [expr {$bx - 0.5}] [expr {$cy - 0.5}] [expr {$bx + 0.5}] [expr {$cy + 
 term VSS $bx $cy top
 set x_end [expr {$bx + 4.0}]
 
-# Bottom row: cascodes around the input pair A B B A, then the sinks in A B B A order
+# Bottom row: cascodes around the input pair A B B A, each half of an input
+# device in two 24 um pieces, then the sinks in A B B A order
 set bottom {
     {MCN1 nmos 8 2 {vint vcn sink1} 2.0}
-    {MI1A nmos 48 2 {fold1 vinv tail} 1.6}
-    {MI2A nmos 48 2 {fold2 vg tail} 1.6}
-    {MI2B nmos 48 2 {fold2 vg tail} 1.6}
-    {MI1B nmos 48 2 {fold1 vinv tail} 1.6}
+    {MI1A1 nmos 24 2 {fold1 vinv tail} 1.6}
+    {MI1A2 nmos 24 2 {fold1 vinv tail} 1.6}
+    {MI2A1 nmos 24 2 {fold2 vg tail} 1.6}
+    {MI2A2 nmos 24 2 {fold2 vg tail} 1.6}
+    {MI2B1 nmos 24 2 {fold2 vg tail} 1.6}
+    {MI2B2 nmos 24 2 {fold2 vg tail} 1.6}
+    {MI1B1 nmos 24 2 {fold1 vinv tail} 1.6}
+    {MI1B2 nmos 24 2 {fold1 vinv tail} 1.6}
     {MCN2 nmos 8 2 {mirror vcn sink2} 2.0}
 }
 set k 1
@@ -191,16 +212,22 @@ foreach spec $bottom {
 # Substrate-tie ring around everything
 set rx1 -2.0
 set rx2 [expr {max($x, $x_end) + 2.0}]
-set ry1 [expr {$y_bot - 2.5 - 48 - 4.0}]
+set ry1 [expr {$y_bot - 2.5 - 24 - 6.0}]
 set ry2 [expr {$cy + 18.0}]
-rect psc $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
-rect psc $rx1 [expr {$ry2 - 0.6}] $rx2 $ry2
-rect psc $rx1 $ry1 [expr {$rx1 + 0.6}] $ry2
-rect psc [expr {$rx2 - 0.6}] $ry1 $rx2 $ry2
+tie $rx1 $ry1 $rx2 [expr {$ry1 + 1.0}]
+tie $rx1 [expr {$ry2 - 1.0}] $rx2 $ry2
+tie $rx1 $ry1 [expr {$rx1 + 1.0}] $ry2
+tie [expr {$rx2 - 1.0}] $ry1 $rx2 $ry2
 set vx 1.0
-rect metal1 [expr {$vx - 0.3}] $ry1 [expr {$vx + 0.3}] [expr {$ry1 + 1.2}]
-rect via1 [expr {$vx - 0.2}] [expr {$ry1 + 0.6}] [expr {$vx + 0.2}] [expr {$ry1 + 1.0}]
-term VSS $vx [expr {$ry1 + 0.8}] bot
+rect metal1 [expr {$vx - 0.3}] $ry1 [expr {$vx + 0.3}] [expr {$ry1 + 1.6}]
+rect via1 [expr {$vx - 0.2}] [expr {$ry1 + 1.0}] [expr {$vx + 0.2}] [expr {$ry1 + 1.4}]
+term VSS $vx [expr {$ry1 + 1.2}] bot
+
+# Ties along both edges of the channel and under the lower row keep every
+# NMOS within 20 um of a substrate tie (LU.b)
+tie 0.0 [expr {$y_bot - 1.4}] [expr {$rx2 - 2.0}] [expr {$y_bot - 0.6}]
+tie 0.0 [expr {$y_top + 0.4}] [expr {$rx2 - 2.0}] [expr {$y_top + 1.2}]
+tie 0.0 [expr {$y_bot - 2.5 - 24 - 3.0}] [expr {$x - 1.0}] [expr {$y_bot - 2.5 - 24 - 2.2}]
 
 # Draw the straps, the vias and the tracks
 set span [dict create]
@@ -213,8 +240,8 @@ foreach t $terms {
         rect metal2 [expr {$tx - 0.1}] $y1 [expr {$tx + 0.1}] $y2
         rect via2 [expr {$tx - 0.15}] [expr {$yt - 0.15}] [expr {$tx + 0.15}] [expr {$yt + 0.15}]
     } else {
-        rect via2 [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]
-        rect via3 [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]
+        rect via2 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+        rect via3 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
         rect metal4 [expr {$tx - 0.1}] $y1 [expr {$tx + 0.1}] $y2
         rect via3 [expr {$tx - 0.15}] [expr {$yt - 0.15}] [expr {$tx + 0.15}] [expr {$yt + 0.15}]
     }
@@ -228,6 +255,8 @@ foreach t $terms {
 dict for {net range} $span {
     lassign $range lo hi
     set yt [dict get $track_y $net]
+    # Keep a track with one strap above the Metal3 minimum area
+    set hi [expr {max($hi, $lo + 0.5)}]
     rect metal3 [expr {$lo - 0.15}] [expr {$yt - 0.15}] [expr {$hi + 0.15}] [expr {$yt + 0.15}]
 }
 
