@@ -40,6 +40,13 @@ XLB dn qa d VDD VSS sg13g2_nor2_1
 Lservo vint net 1e12
 .ends loop_cell
 
+* Blocks around the OTA. A configuration that lists hs_ota alone supplies
+* only its netlist, and one that lists these blocks replaces the copies.
+.include $ROOT/build/hs_bias.spice
+.include $ROOT/build/hs_frontend.spice
+.include $ROOT/build/hs_scnet.spice
+.include $ROOT/build/hs_quant.spice
+
 Vdd VDD 0 {vdd}
 
 * Shunt every node with 1e14 ohm. Without it the reset cell's operating point

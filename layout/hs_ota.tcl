@@ -48,9 +48,9 @@ proc tie {x1 y1 x2 y2} {
 }
 
 # Channel geometry
-set nets {VDD VSS vbp vbn vinv vg vint mirror fold1 fold2 vcp vcn tail sink1 sink2 lift shift
-          s10 s11 s12 s13 s20 s21 s22 s23}
-set pitch 0.8
+set nets {vinv VSS vint vbn mirror vcp fold1 vcn fold2 VDD tail vg sink1 s10 s11 s12 s13
+          sink2 s20 s21 s22 s23 lift shift vbp}
+set pitch 1.0
 set track_y [dict create]
 set i 0
 foreach net $nets {
@@ -71,14 +71,16 @@ proc term {net x y row} {
 proc mos {name type w l x row nets} {
     global y_top y_bot
     lassign $nets d g s
+    # Take the gate from the contact next to the channel, so no gate strap
+    # runs over the device
     if {$row eq "top"} {
         set y [expr {$y_top + 3.5 + $w / 2.0}]
-        set contacts {topc 1 botc 0}
-        set gy [expr {$y + $w / 2.0 + 0.1}]
+        set contacts {topc 0 botc 1}
+        set gy [expr {$y - $w / 2.0 - 0.2}]
     } else {
         set y [expr {$y_bot - 2.5 - $w / 2.0}]
-        set contacts {topc 0 botc 1}
-        set gy [expr {$y - $w / 2.0 - 0.1}]
+        set contacts {topc 1 botc 0}
+        set gy [expr {$y + $w / 2.0 + 0.2}]
     }
     # A PMOS gets its n-well ring, and gate contacts at both ends, since with
     # one the ring comes too close for the pSD enclosure of the gate
@@ -88,7 +90,9 @@ proc mos {name type w l x row nets} {
         set contacts {topc 1 botc 1}
     }
     gen $x $y sg13g2::sg13_lv_$type [list w $w l $l nf 1 guard $guard {*}$contacts]
-    set dx [expr {$l / 2.0 + ($type eq "pmos" ? 0.24 : 0.19)}]
+    # Metal2 straps of the upper row pass the gate contact, so they sit
+    # 0.05 um out from the middle of the drain and source contacts
+    set dx [expr {$l / 2.0 + ($row eq "top" ? 0.24 : 0.19)}]
     term $d [expr {$x - $dx}] $y $row
     term $g $x $gy $row
     term $s [expr {$x + $dx}] $y $row
