@@ -49,10 +49,11 @@ Lservo vint net 1e12
 
 Vdd VDD 0 {vdd}
 
-* Shunt every node with 1e14 ohm. Without it the reset cell's operating point
-* ended in NaN at slow_cold once the input pair was 96 um wide, in every
-* stepping method, while the same circuit converged in ota_offset.
-.option rshunt=1e14
+* Shunt every node with 1e12 ohm. Without it the reset cell's operating point
+* ended in NaN at slow_cold in every stepping method, on the schematic with a
+* wider input pair and on the extracted layout, while ota_offset converged.
+* A shunt of 1e10 ohm lowered the gain by 1.3 dB, so 1e12 leaves it alone.
+.option rshunt=1e12
 
 * Break each loop at the OTA's inverting input with a series voltage and a shunt current source
 

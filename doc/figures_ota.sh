@@ -22,6 +22,10 @@ Image.open('build/figures/hs_ota_schematic.png').convert('RGB').quantize(32).sav
 if [ "$1" != "--schematic-only" ]; then
     echo "figures_ota: layout"
     test -s build/layout/hs_ota.gds || { echo "figures_ota: build/layout/hs_ota.gds is missing, run make layout"; exit 1; }
-    "$PYTHON_EXE" doc/render_gds.py build/layout/hs_ota.gds doc/hs_ota_layout.png
+    "$PYTHON_EXE" doc/render_gds.py build/layout/hs_ota.gds build/figures/hs_ota_layout.png
+    python3 -c "
+from PIL import Image
+Image.open('build/figures/hs_ota_layout.png').convert('RGB').quantize(64).save('doc/hs_ota_layout.png', optimize=True)
+"
 fi
 echo "figures_ota: done"

@@ -16,12 +16,11 @@ def render(gds, png, width=1600, box=None):
     view.load_layer_props(lyp)
     view.set_config("background-color", "#ffffff")
     view.max_hier()
-    if box:
-        view.zoom_box(db.DBox(*box))
-    else:
-        view.zoom_fit()
-    bbox = view.box()
-    height = int(width * bbox.height() / bbox.width()) if bbox.width() > 0 else width
+    # Frame the cell with a 2 % margin and give the image its aspect ratio
+    top = view.cellview(view.active_cellview_index).layout().top_cell()
+    area = db.DBox(*box) if box else top.dbbox().enlarged(0.02 * top.dbbox().width())
+    height = max(1, int(width * area.height() / area.width()))
+    view.zoom_box(area)
     view.save_image(png, width, height)
 
 

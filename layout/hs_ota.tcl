@@ -159,24 +159,27 @@ set x [expr {$x + 2.0}]
 set x [expr {$x + [rppd 18 20 $x {VDD lift}] + 4.0}]
 set x [expr {$x + [rppd 20 17 $x {shift VSS}] + 4.0}]
 
-# Compensation array, sixteen 50 fF units. The generator joins the plates of
+# Compensation array, twenty 50 fF units. The generator joins the plates of
 # each column only, so bars in TopMetal1 and Metal5 join the columns.
+set ny 5
+set half [expr {3.785 * $ny - 0.3}]
 set cx [expr {$x + 17.0}]
-set cy [expr {$y_top + 25.0}]
-gen $cx $cy sg13g2::cap_cmim {w 5.77 l 5.77 nx 4 ny 4}
+set cy [expr {$y_top + 10.0 + $half}]
+gen $cx $cy sg13g2::cap_cmim [list w 5.77 l 5.77 nx 4 ny $ny]
+set edge [expr {$cy - $half - 0.3}]
 foreach column {-11.355 -3.785 3.785 11.355} {
     set tx [expr {$cx + $column}]
-    rect metal6 [expr {$tx - 0.82}] [expr {$cy - 17.5}] [expr {$tx + 0.82}] [expr {$cy - 15.14}]
-    rect metal6 [expr {$tx - 1.45}] [expr {$cy - 20.4}] [expr {$tx + 1.45}] [expr {$cy - 17.5}]
-    rect via5 [expr {$tx - 1.0}] [expr {$cy - 19.95}] [expr {$tx + 1.0}] [expr {$cy - 17.95}]
-    rect via4 [expr {$tx - 0.5}] [expr {$cy - 19.45}] [expr {$tx + 0.5}] [expr {$cy - 18.45}]
+    rect metal6 [expr {$tx - 0.82}] [expr {$edge - 2.36}] [expr {$tx + 0.82}] $edge
+    rect metal6 [expr {$tx - 1.45}] [expr {$edge - 5.26}] [expr {$tx + 1.45}] [expr {$edge - 2.36}]
+    rect via5 [expr {$tx - 1.0}] [expr {$edge - 4.81}] [expr {$tx + 1.0}] [expr {$edge - 2.81}]
+    rect via4 [expr {$tx - 0.5}] [expr {$edge - 4.31}] [expr {$tx + 0.5}] [expr {$edge - 3.31}]
 }
-rect metal4 [expr {$cx - 11.855}] [expr {$cy - 19.45}] [expr {$cx + 11.855}] [expr {$cy - 18.45}]
+rect metal4 [expr {$cx - 11.855}] [expr {$edge - 4.31}] [expr {$cx + 11.855}] [expr {$edge - 3.31}]
 set tx [expr {$cx - 11.355}]
-rect via3 [expr {$tx - 0.5}] [expr {$cy - 19.45}] [expr {$tx + 0.5}] [expr {$cy - 18.45}]
-rect via2 [expr {$tx - 0.5}] [expr {$cy - 19.45}] [expr {$tx + 0.5}] [expr {$cy - 18.45}]
-term vint $tx [expr {$cy - 18.95}] top
-rect metal5 [expr {$cx - 14.84}] [expr {$cy + 14.84}] [expr {$cx + 14.84}] [expr {$cy + 16.5}]
+rect via3 [expr {$tx - 0.5}] [expr {$edge - 4.31}] [expr {$tx + 0.5}] [expr {$edge - 3.31}]
+rect via2 [expr {$tx - 0.5}] [expr {$edge - 4.31}] [expr {$tx + 0.5}] [expr {$edge - 3.31}]
+term vint $tx [expr {$edge - 3.81}] top
+rect metal5 [expr {$cx - 14.84}] [expr {$cy + $half}] [expr {$cx + 14.84}] [expr {$cy + $half + 1.66}]
 set bx [expr {$cx + 17.0}]
 rect metal5 [expr {$cx + 14.84}] [expr {$cy - 1.0}] [expr {$bx + 0.5}] [expr {$cy + 1.0}]
 rect via4 [expr {$bx - 0.5}] [expr {$cy - 0.5}] [expr {$bx + 0.5}] [expr {$cy + 0.5}]
@@ -217,7 +220,7 @@ foreach spec $bottom {
 set rx1 -2.0
 set rx2 [expr {max($x, $x_end) + 2.0}]
 set ry1 [expr {$y_bot - 2.5 - 24 - 6.0}]
-set ry2 [expr {$cy + 18.0}]
+set ry2 [expr {$cy + $half + 4.0}]
 tie $rx1 $ry1 $rx2 [expr {$ry1 + 1.0}]
 tie $rx1 [expr {$ry2 - 1.0}] $rx2 $ry2
 tie $rx1 $ry1 [expr {$rx1 + 1.0}] $ry2

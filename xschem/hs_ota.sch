@@ -256,8 +256,8 @@ N 1080 -110 1080 -80 {lab=VSS}
 N 1200 -110 1200 -80 {lab=VSS}
 N 1320 -110 1320 -80 {lab=VSS}
 
-T {Compensation, sixteen 50 fF units} -480 250 0 0 0.3 0.3 {}
-T {800 fF holds 55 degrees in hold and reset with the real quantizer load, and keeps the transfer crossover above 3.5 MHz at slow_cold.} -480 280 0 0 0.2 0.2 {}
+T {Compensation, twenty 50 fF units} -480 250 0 0 0.3 0.3 {}
+T {1 pF holds 55 degrees in hold and reset with the real quantizer load and the drawn wiring, and keeps the transfer crossover near 3 MHz at slow_cold.} -480 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} -520 100 0 0 {name=l69 lab=vint}
 C {lab_pin.sym} -520 220 0 0 {name=l70 lab=VSS}
 N -520 100 -480 100 {lab=vint}
@@ -276,6 +276,10 @@ N 840 100 960 100 {lab=vint}
 N 960 100 1080 100 {lab=vint}
 N 1080 100 1200 100 {lab=vint}
 N 1200 100 1320 100 {lab=vint}
+N 1320 100 1440 100 {lab=vint}
+N 1440 100 1560 100 {lab=vint}
+N 1560 100 1680 100 {lab=vint}
+N 1680 100 1800 100 {lab=vint}
 N -520 220 -480 220 {lab=VSS}
 N -480 220 -360 220 {lab=VSS}
 N -360 220 -240 220 {lab=VSS}
@@ -292,6 +296,18 @@ N 840 220 960 220 {lab=VSS}
 N 960 220 1080 220 {lab=VSS}
 N 1080 220 1200 220 {lab=VSS}
 N 1200 220 1320 220 {lab=VSS}
+N 1320 220 1440 220 {lab=VSS}
+N 1440 220 1560 220 {lab=VSS}
+N 1560 220 1680 220 {lab=VSS}
+N 1680 220 1800 220 {lab=VSS}
+N 1440 100 1440 130 {lab=vint}
+N 1440 190 1440 220 {lab=VSS}
+N 1560 100 1560 130 {lab=vint}
+N 1560 190 1560 220 {lab=VSS}
+N 1680 100 1680 130 {lab=vint}
+N 1680 190 1680 220 {lab=VSS}
+N 1800 100 1800 130 {lab=vint}
+N 1800 190 1800 220 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -480 160 0 0 {name=CC1 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -360 160 0 0 {name=CC2 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -240 160 0 0 {name=CC3 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
@@ -308,6 +324,10 @@ C {sg13g2_pr/cap_cmim.sym} 960 160 0 0 {name=CC13 model=cap_cmim w=5.77u l=5.77u
 C {sg13g2_pr/cap_cmim.sym} 1080 160 0 0 {name=CC14 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CC15 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1320 160 0 0 {name=CC16 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 160 0 0 {name=CC17 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CC18 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 160 0 0 {name=CC19 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 160 0 0 {name=CC20 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 N -480 100 -480 130 {lab=vint}
 N -360 100 -360 130 {lab=vint}
 N -240 100 -240 130 {lab=vint}
