@@ -13,7 +13,7 @@ C {ipin.sym} -440 -670 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -320 -700 0 0 {name=p5 lab=vinv}
 C {ipin.sym} -320 -670 0 0 {name=p6 lab=vg}
 
-T {PMOS folding mirror, 5.7 uA} 220 -630 0 0 0.3 0.3 {}
+T {PMOS folding mirror, 5.5 uA} 220 -630 0 0 0.3 0.3 {}
 N -40 -640 0 -640 {lab=VDD}
 N 0 -640 840 -640 {lab=VDD}
 C {lab_pin.sym} -40 -640 0 0 {name=l1 lab=VDD}

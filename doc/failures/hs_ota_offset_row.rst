@@ -30,19 +30,23 @@ referred to the input through their gm over that of the input pair, so the
 attempt raised the input pair's gm instead of the mirror's area:
 
 - The tail went from five to seven vbn units (3.7 uA a side), so the input
-  pair's gm rose by about 40 % while the mirror carries 5.7 uA against
-  4.5 uA. Its gm and so its pole rose by about 10 % with the same gate area.
+  pair's gm rose by about 45 % while the mirror carries 5.5 uA against
+  4.5 uA. Its gm and so its pole rose by about 13 % with the same gate area.
 - Each input side went from 96 to 192 um2, drawn as two 48u/2u halves, which
   also suits a common-centroid layout.
 - The compensation went from ten to sixteen 50 fF units to hold the reset
-  crossover where it was.
+  crossover where it was, and later to twenty for the drawn cell (see the
+  note on the phase margin of the drawn cell).
+
+The same threshold steps on the final schematic give 0.40 mV for the input
+pair, 0.38 mV for the mirror and 0.33 mV for the sinks, 0.64 mV in all.
 
 A larger mirror on top of this (12u/3u) brought the offset to 2.06 mV at
 3 sigma, but the phase margin fell to 47.6 degrees at fast_hot, and it was
 dropped.
 
-Results of the final schematic (ota_offset with 30 samples at tt, ota_loop at
-each corner, schematic, no wire-load estimates):
+Results of the final schematic (ota_offset with 30 samples at tt, ota_loop and
+supply at their corners, schematic, no wire-load estimates):
 
 .. list-table::
    :header-rows: 1
@@ -61,14 +65,18 @@ each corner, schematic, no wire-load estimates):
      - 69.4, 71.1, 65.3
    * - phase margin, degrees (tt, slow_cold, fast_hot)
      - 60.6, 63.0, 58.1
-     - 60.6, 62.5, 58.2
+     - 63.5, 65.4, 61.1
    * - transfer crossover at slow_cold, MHz
      - 4.05
-     - 3.65
+     - 3.04
    * - OTA supply current at tt, uA
      - 11.09
      - 13.23
+   * - macro supply current at tt, uA
+     - 37.5
+     - 39.6
 
-The row meets its bound. The OTA draws 2.1 uA more, and the transfer
-crossover at slow_cold (3.65 MHz, tau 44 ns) still settles a ph2 of 480 ns to
-1e-4.
+The row meets its bound. The macro's supply current is now 0.4 uA under its
+limit of 40 uA. The transfer crossover at slow_cold (3.04 MHz, tau 52 ns) is
+slower than the 50 ns that settles a ph2 of 480 ns to 1e-4, which mod_run at
+slow_cold has to confirm.
