@@ -37,14 +37,14 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 
 # Run one 200-cycle conversion at typical, prints count and mu
 conversion: netlists
 	signoff sim signoff/hatsense.toml mod_run --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/hatsense.toml
 
 clean:

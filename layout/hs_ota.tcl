@@ -150,7 +150,7 @@ place MCP2b pmos 8 1 top {mirror vcp fold2} 1.0
 place MCP1b pmos 8 1 top {vint vcp fold1} 1.0
 place MBP pmos 8 1 top {vcp vcp lift} 1.0
 place MBNS pmos 4 2 top {vcn vbp VDD} 2.5
-foreach n {1 2 3 4 5 6 7} {
+foreach n {1 2 3 4 5 6} {
     place MT$n nmos 2 2 top {tail vbn VSS} 1.6
 }
 place MBPS nmos 2 2 top {vcp vbn VSS} 1.6
@@ -159,9 +159,9 @@ set x [expr {$x + 2.0}]
 set x [expr {$x + [rppd 18 20 $x {VDD lift}] + 4.0}]
 set x [expr {$x + [rppd 20 17 $x {shift VSS}] + 4.0}]
 
-# Compensation array, twenty 50 fF units. The generator joins the plates of
+# Compensation array, sixteen 50 fF units. The generator joins the plates of
 # each column only, so bars in TopMetal1 and Metal5 join the columns.
-set ny 5
+set ny 4
 set half [expr {3.785 * $ny - 0.3}]
 set cx [expr {$x + 17.0}]
 set cy [expr {$y_top + 10.0 + $half}]

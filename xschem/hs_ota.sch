@@ -13,7 +13,7 @@ C {ipin.sym} -440 -670 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -320 -700 0 0 {name=p5 lab=vinv}
 C {ipin.sym} -320 -670 0 0 {name=p6 lab=vg}
 
-T {PMOS folding mirror, 5.5 uA} 220 -630 0 0 0.3 0.3 {}
+T {PMOS folding mirror, 5.0 uA} 220 -630 0 0 0.3 0.3 {}
 N -40 -640 0 -640 {lab=VDD}
 N 0 -640 840 -640 {lab=VDD}
 C {lab_pin.sym} -40 -640 0 0 {name=l1 lab=VDD}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 840 -340 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 800 -340 0 0 {name=l13 lab=vcn}
 T {matches MCN1} 890 -360 0 0 0.2 0.2 {}
 
-T {Input pair, 3.7 uA a side} 330 -350 0 0 0.25 0.25 {}
+T {Input pair, 3.2 uA a side} 330 -350 0 0 0.25 0.25 {}
 N 160 -330 160 -360 {lab=fold1}
 N 280 -330 280 -360 {lab=fold1}
 N 160 -360 280 -360 {lab=fold1}
@@ -87,19 +87,18 @@ C {lab_pin.sym} 520 -300 0 1 {name=l19 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -300 0 1 {name=MI2B l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -300 0 1 {name=l20 lab=vg}
 C {lab_pin.sym} 640 -300 0 0 {name=l21 lab=VSS}
-T {Each input side is two 48u/2u halves, 192 um2 in weak inversion. The area sets the pair's own offset, and 3.7 uA raises its gm over that of the mirror and sinks.} 160 -20 0 0 0.2 0.2 {}
+T {Each input side is two 48u/2u halves, 192 um2 in weak inversion. The area sets the pair's own offset, and 3.2 uA raises its gm over that of the mirror and sinks.} 160 -20 0 0 0.2 0.2 {}
 N 160 -270 160 -240 {lab=tail}
 N 280 -270 280 -240 {lab=tail}
 N 520 -270 520 -240 {lab=tail}
 N 640 -270 640 -240 {lab=tail}
 
-T {Tail, seven vbn units} 160 -50 0 0 0.3 0.3 {}
+T {Tail, six vbn units} 160 -50 0 0 0.3 0.3 {}
 N 160 -240 280 -240 {lab=tail}
 N 280 -240 400 -240 {lab=tail}
 N 400 -240 520 -240 {lab=tail}
 N 520 -240 640 -240 {lab=tail}
 N 640 -240 760 -240 {lab=tail}
-N 760 -240 880 -240 {lab=tail}
 N 160 -240 160 -210 {lab=tail}
 N 280 -240 280 -210 {lab=tail}
 N 400 -240 400 -210 {lab=tail}
@@ -107,7 +106,6 @@ C {lab_pin.sym} 400 -240 0 1 {name=l86 lab=tail}
 N 520 -240 520 -210 {lab=tail}
 N 640 -240 640 -210 {lab=tail}
 N 760 -240 760 -210 {lab=tail}
-N 880 -240 880 -210 {lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -180 0 0 {name=MT1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -180 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 160 -180 0 1 {name=l23 lab=VSS}
@@ -132,10 +130,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 740 -180 0 0 {name=MT6 l=2u w=2u ng=1 m=1 model=s
 C {lab_pin.sym} 720 -180 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 760 -180 0 1 {name=l33 lab=VSS}
 T {vbn unit} 710 -150 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -180 0 0 {name=MT7 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 -180 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 880 -180 0 1 {name=l35 lab=VSS}
-T {vbn unit} 830 -150 0 1 0.2 0.2 {}
 
 T {Branch sinks, four stacked pairs of vbn units a side, 0.5 uA a pair. Eight units a side average their threshold mismatch.} -560 20 0 0 0.2 0.2 {}
 N 0 -310 0 -280 {lab=sink1}
@@ -234,8 +228,7 @@ N 280 -80 400 -80 {lab=VSS}
 N 400 -80 520 -80 {lab=VSS}
 N 520 -80 640 -80 {lab=VSS}
 N 640 -80 760 -80 {lab=VSS}
-N 760 -80 880 -80 {lab=VSS}
-N 880 -80 960 -80 {lab=VSS}
+N 760 -80 960 -80 {lab=VSS}
 N 960 -80 1080 -80 {lab=VSS}
 N 1080 -80 1200 -80 {lab=VSS}
 N 1200 -80 1320 -80 {lab=VSS}
@@ -250,14 +243,13 @@ N 400 -150 400 -80 {lab=VSS}
 N 520 -150 520 -80 {lab=VSS}
 N 640 -150 640 -80 {lab=VSS}
 N 760 -150 760 -80 {lab=VSS}
-N 880 -150 880 -80 {lab=VSS}
 N 960 -110 960 -80 {lab=VSS}
 N 1080 -110 1080 -80 {lab=VSS}
 N 1200 -110 1200 -80 {lab=VSS}
 N 1320 -110 1320 -80 {lab=VSS}
 
-T {Compensation, twenty 50 fF units} -480 250 0 0 0.3 0.3 {}
-T {1 pF holds 55 degrees in hold and reset with the real quantizer load and the drawn wiring, and keeps the transfer crossover near 3 MHz at slow_cold.} -480 280 0 0 0.2 0.2 {}
+T {Compensation, sixteen 50 fF units} -480 250 0 0 0.3 0.3 {}
+T {800 fF holds 55 degrees in hold and reset with the real quantizer load and the drawn wiring, and keeps the transfer crossover above 3 MHz at slow_cold.} -480 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} -520 100 0 0 {name=l69 lab=vint}
 C {lab_pin.sym} -520 220 0 0 {name=l70 lab=VSS}
 N -520 100 -480 100 {lab=vint}
@@ -276,10 +268,6 @@ N 840 100 960 100 {lab=vint}
 N 960 100 1080 100 {lab=vint}
 N 1080 100 1200 100 {lab=vint}
 N 1200 100 1320 100 {lab=vint}
-N 1320 100 1440 100 {lab=vint}
-N 1440 100 1560 100 {lab=vint}
-N 1560 100 1680 100 {lab=vint}
-N 1680 100 1800 100 {lab=vint}
 N -520 220 -480 220 {lab=VSS}
 N -480 220 -360 220 {lab=VSS}
 N -360 220 -240 220 {lab=VSS}
@@ -296,18 +284,6 @@ N 840 220 960 220 {lab=VSS}
 N 960 220 1080 220 {lab=VSS}
 N 1080 220 1200 220 {lab=VSS}
 N 1200 220 1320 220 {lab=VSS}
-N 1320 220 1440 220 {lab=VSS}
-N 1440 220 1560 220 {lab=VSS}
-N 1560 220 1680 220 {lab=VSS}
-N 1680 220 1800 220 {lab=VSS}
-N 1440 100 1440 130 {lab=vint}
-N 1440 190 1440 220 {lab=VSS}
-N 1560 100 1560 130 {lab=vint}
-N 1560 190 1560 220 {lab=VSS}
-N 1680 100 1680 130 {lab=vint}
-N 1680 190 1680 220 {lab=VSS}
-N 1800 100 1800 130 {lab=vint}
-N 1800 190 1800 220 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -480 160 0 0 {name=CC1 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -360 160 0 0 {name=CC2 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -240 160 0 0 {name=CC3 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
@@ -324,10 +300,6 @@ C {sg13g2_pr/cap_cmim.sym} 960 160 0 0 {name=CC13 model=cap_cmim w=5.77u l=5.77u
 C {sg13g2_pr/cap_cmim.sym} 1080 160 0 0 {name=CC14 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CC15 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1320 160 0 0 {name=CC16 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 160 0 0 {name=CC17 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CC18 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1680 160 0 0 {name=CC19 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1800 160 0 0 {name=CC20 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 N -480 100 -480 130 {lab=vint}
 N -360 100 -360 130 {lab=vint}
 N -240 100 -240 130 {lab=vint}
