@@ -19,5 +19,7 @@ out showed where the loss came from:
 
 Taking each gate from the contact next to the routing channel, so that no gate
 strap runs over a device, and spreading the tracks did not move the margin.
-The compensation went from sixteen to twenty 50 fF units in both the schematic
-and the layout.
+Twenty compensation units brought it to 56.9 degrees. The final design instead
+takes one tail unit out (six in all), which lowers the crossover in the same
+way, keeps sixteen units and the transfer crossover, and gives 56.3 degrees
+at fast_hot on the extracted netlist.

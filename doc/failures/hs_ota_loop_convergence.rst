@@ -9,9 +9,10 @@ reset switch, converged at slow_cold with every device in saturation. Nodesets
 on vint, the folding nodes and the tail, a smaller inductor and more
 iterations did not help.
 
-Two changes together made it converge: each input side is drawn as two
-48u/2u devices rather than one of 96 um, and the deck shunts every node with
-1e14 ohm (option rshunt), which draws 10 fA at 1 V. The split devices
-without the shunt still failed. The shunt with one 96 um device a side
-converged with 14 compensation units but not with 18, so the convergence
-stays fragile and is worth checking after every change of the cell.
+Each input side is now drawn as two 48u/2u devices rather than one of 96 um,
+and the deck shunts every node with a large resistance (option rshunt). The
+split devices without the shunt still failed. A shunt of 1e14 ohm held on the
+schematic but not on the first extracted netlist, so it is 1e12 ohm. At
+1e10 ohm the gain fell by 1.3 dB, so 1e12 ohm leaves the figures alone. The
+convergence stays fragile and is worth checking after every change of the
+cell or of the blocks around it.

@@ -35,15 +35,17 @@ attempt raised the input pair's gm instead of the mirror's area:
 - Each input side went from 96 to 192 um2, drawn as two 48u/2u halves, which
   also suits a common-centroid layout.
 - The compensation went from ten to sixteen 50 fF units to hold the reset
-  crossover where it was, and later to twenty for the drawn cell (see the
-  note on the phase margin of the drawn cell).
+  crossover where it was.
 
-The same threshold steps on the final schematic give 0.40 mV for the input
-pair, 0.38 mV for the mirror and 0.33 mV for the sinks, 0.64 mV in all.
+This gave 1.72 mV at 3 sigma, but the OTA drew 2.1 uA more, which left the
+macro 0.4 uA under its supply limit. With six tail units (3.2 uA a side) the
+offset stayed at 1.77 mV for 1.1 uA more, and that is the final design. The
+same threshold steps on it give 0.40 mV sigma for the input pair, 0.41 mV for
+the mirror and 0.37 mV for the sinks, 0.69 mV in all.
 
-A larger mirror on top of this (12u/3u) brought the offset to 2.06 mV at
-3 sigma, but the phase margin fell to 47.6 degrees at fast_hot, and it was
-dropped.
+A larger mirror on top of this (12u/3u, seven tail units) brought the offset
+to 2.06 mV at 3 sigma, but the phase margin fell to 47.6 degrees at fast_hot,
+and it was dropped.
 
 Results of the final schematic (ota_offset with 30 samples at tt, ota_loop and
 supply at their corners, schematic, no wire-load estimates):
@@ -56,27 +58,26 @@ supply at their corners, schematic, no wire-load estimates):
      - now
    * - offset, mV at 3 sigma (worst side)
      - 3.16
-     - 1.72
+     - 1.77
    * - offset sigma, mV
      - 1.00
      - 0.56
    * - DC gain, dB (tt, slow_cold, fast_hot)
      - 67.4, 69.2, 63.4
-     - 69.4, 71.1, 65.3
+     - 68.7, 70.4, 64.7
    * - phase margin, degrees (tt, slow_cold, fast_hot)
      - 60.6, 63.0, 58.1
-     - 63.5, 65.4, 61.1
+     - 63.0, 64.9, 60.5
    * - transfer crossover at slow_cold, MHz
      - 4.05
-     - 3.04
+     - 3.13
    * - OTA supply current at tt, uA
      - 11.09
-     - 13.23
+     - 12.19
    * - macro supply current at tt, uA
      - 37.5
-     - 39.6
+     - 38.6
 
-The row meets its bound. The macro's supply current is now 0.4 uA under its
-limit of 40 uA. The transfer crossover at slow_cold (3.04 MHz, tau 52 ns) is
-slower than the 50 ns that settles a ph2 of 480 ns to 1e-4, which mod_run at
-slow_cold has to confirm.
+The row meets its bound. The transfer crossover at slow_cold (3.13 MHz, tau
+51 ns) is a little slower than the 50 ns that settles a ph2 of 480 ns to
+1e-4, which mod_run at slow_cold has to confirm.
