@@ -14,8 +14,12 @@ python3 -c "
 import cairosvg
 from PIL import Image
 cairosvg.svg2png(url='build/figures/hs_ota_schematic.svg', write_to='build/figures/hs_ota_schematic.png',
-                 output_width=2400, background_color='white')
-Image.open('build/figures/hs_ota_schematic.png').convert('RGB').quantize(32).save('doc/hs_ota_schematic.png', optimize=True)
+                 output_width=3200, background_color='white')
+from PIL import ImageOps
+image = Image.open('build/figures/hs_ota_schematic.png').convert('RGB')
+left, top, right, bottom = ImageOps.invert(image).getbbox()
+image = image.crop((max(left - 20, 0), max(top - 20, 0), right + 20, bottom + 20))
+image.quantize(32).save('doc/hs_ota_schematic.png', optimize=True)
 "
 
 # Render the layout from its GDS
