@@ -5,11 +5,10 @@ LEAVES := hs_bias hs_frontend hs_scnet hs_ota hs_quant
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 DRIVES := build/clock_ctrl.spice
 XSCHEM_HOME := build/xschem_home
-
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := hs_quant
+LAYOUTS := hs_quant hs_ota
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
-LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(LAYOUTS))
+LVS_NETLISTS := build/lvs/hs_quant.spice
 
 .PHONY: all netlists layout figures test conversion signoff settings crossings rules clean
 
@@ -46,25 +45,33 @@ build/clock_ctrl.spice: benches/drive.py | build
 
 layout: $(GDS)
 
-# Draw one cell with its Magic script, headless
-build/layout/%.gds: layout/%.tcl
+# Draw each cell with its Magic script, headless
+build/layout/hs_quant.gds: layout/hs_quant.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
-	    || { tail -20 build/layout/$*.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/hs_quant.log 2>&1 \
+	    || { tail -20 build/layout/hs_quant.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/hs_quant.log; echo "magic wrote no $@"; exit 1; }
+
+# Magic leaves EXTBlock out of the GDS, and without it an rppd is no device
+build/layout/hs_ota.gds: layout/hs_ota.tcl layout/add_extblock.py
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_GDS=hs_ota.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../$< </dev/null >hs_ota.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/hs_ota.log"; exit 1; }
+	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $@
 
 # Schematic and layout pictures in doc/
 figures: netlists layout
 	doc/figures.sh
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 
 # Run one 200-cycle conversion at typical, prints count and mu
 conversion: netlists
 	signoff sim signoff/hatsense.toml mod_run --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/hatsense.toml
 
 # Compare the first 30 cycles at tt with a reltol 1e-4, 0.5 ns step reference

@@ -40,7 +40,20 @@ XLB dn qa d VDD VSS sg13g2_nor2_1
 Lservo vint net 1e12
 .ends loop_cell
 
+* Blocks around the OTA. A configuration that lists hs_ota alone supplies
+* only its netlist, and one that lists these blocks replaces the copies.
+.include $ROOT/build/hs_bias.spice
+.include $ROOT/build/hs_frontend.spice
+.include $ROOT/build/hs_scnet.spice
+.include $ROOT/build/hs_quant.spice
+
 Vdd VDD 0 {vdd}
+
+* Shunt every node with 1e12 ohm. Without it the reset cell's operating point
+* ended in NaN at slow_cold in every stepping method, on the schematic with a
+* wider input pair and on the extracted layout, while ota_offset converged.
+* A shunt of 1e10 ohm lowered the gain by 1.3 dB, so 1e12 leaves it alone.
+.option rshunt=1e12
 
 * Break each loop at the OTA's inverting input with a series voltage and a shunt current source
 
