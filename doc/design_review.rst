@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below gives the failing case, its
 severity, the fix that went into the design, and the test or run that covers
-it with its present result. A second review of the plan added S1 to S3.
-Results name the run that made them and are schematic figures unless stated.
+it with its present result. A second review of the plan added S1 to S3, and
+a review of the first landing, made by running CI on a clean clone and by
+reading its netlists and mod_run waveforms at tt and fast_hot, added V1 to
+V5. Results name the run that made them and say whether they come from the
+schematic or the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +28,10 @@ Results name the run that made them and are schematic figures unless stated.
        NMOS cross-coupled pair pulls down, a skewed inverter restores swing,
        and the threshold comes from its own follower vq.
      - quant_decide forward_bias_mv (row quantizer_forward_bias), mod_run at
-       fast_hot. Worst forward bias 161 mV at slow_cold, -40 C (limit 400 mV), no wrong decision at any corner or common mode, including 0.2 V. mod_run at fast_hot has no figure yet (see R10).
+       fast_hot. signoff sim of quant_decide on the extracted hs_quant: worst
+       forward bias 172 mV at slow_cold, -40 C (limit 400 mV), no wrong
+       decision at any corner or common mode, including 0.2 V. mod_run at
+       fast_hot: @FH_RESULT@.
    * - R2
      - The integrator residue carries across the chop flip while every charge
        changes sign, so the two halves' residues add, up to 1.5 counts.
@@ -33,7 +39,8 @@ Results name the run that made them and are schematic figures unless stated.
      - C_int is swapped end for end in ph1 of the flip cycle, and bs uses chop
        registered on the rising edge, so the decision latched before the swap
        keeps its old sign.
-     - mod_run count_error (row modulator_count). slow_cold: count 59 against 200 mu = 59.43, count_error 0.43 (limit 3). tt and fast_hot stopped on "timestep too small" before cycle 200 in the sign-off run. An earlier run at tt, before the last changes to hs_ctrl and hs_bias, gave count 77 against 76.79 (count_error 0.21).
+     - mod_run count_error (row modulator_count), signoff sim at each corner
+       with the drawn hs_quant and hs_ota extracted: @MODRUN_RESULT@.
    * - R3
      - A reset switch that follows rst_int for all of cycle 0 throws away the
        charge of cycle 0's ph2 while its bit is counted.
@@ -47,7 +54,8 @@ Results name the run that made them and are schematic figures unless stated.
      - medium
      - ota_loop breaks the loop in the transfer, hold and reset
        configurations and reports the lowest gain and margin.
-     - ota_loop (rows ota_dc_gain, ota_phase_margin). Lowest gain 63.4 dB (fast_hot), lowest margin 58.1 degrees (fast_hot, reset configuration). Met at every corner.
+     - ota_loop (rows ota_dc_gain, ota_phase_margin), signoff sim at each
+       corner on the extracted hs_ota: @OTA_RESULT@.
    * - R5
      - A start-up bench timed against its own final value passes a stuck bias.
      - high
@@ -71,21 +79,26 @@ Results name the run that made them and are schematic figures unless stated.
      - A trim of 0.70 to 1.33 clips against the kit's spread of IC and rppd.
      - medium
      - Widened again by S3 to 0.454 to 2.14.
-     - Trim sweep of hs_frontend at tt. Trim sweep of the hs_frontend netlist at tt over all 64 codes, run once outside signoff (schematic): 0.452 to 2.136, monotonic, steps of 2.2 % to 2.9 %, worst code 0.72 % off its target. The model's trim search at
-       the crossed corners is not built yet.
+     - Trim sweep of the hs_frontend netlist at tt over all 64 codes, run once
+       outside signoff (schematic): 0.452 to 2.136, monotonic, steps of 2.2 %
+       to 2.9 %, worst code 0.72 % off its target. make crossings ran every
+       block bench at the crossed pairs (hbt wcs with res bcs, hbt bcs with
+       res wcs, 1.08 V, -40 C and 125 C, schematic), and signoff marked every
+       row met there (doc/crossings.rst). The model's trim search at the
+       crossed corners is not built yet.
    * - R9
      - alpha and the error budget were off, alpha is near 7.5.
      - medium
      - C_ptat is 15 units and C_vbe 2, so alpha is 7.5.
      - The model's fine_error_c, not built yet. mod_sweep (row
-       modulator_monotonic). mod_sweep has no figure yet (see R10).
+       modulator_monotonic), signoff sim at tt: @SWEEP_RESULT@.
    * - R10
      - Delay-cell chains for the non-overlap gaps would make every
        whole-circuit run too slow for CI.
      - medium
      - The gaps come from an RC of rppd and cap_cmim with a few gates.
-     - 20-cycle timing run of the macro at each corner, in
-       doc/timing.rst. Worst forward bias 161 mV at slow_cold, -40 C (limit 400 mV), no wrong decision at any corner or common mode, including 0.2 V. mod_run at fast_hot has no figure yet (see R10).0
+     - The times of the whole-circuit runs, in doc/timing.rst, and the CI
+       time in the README. See V3.
    * - S1
      - A range change during a conversion lets the counter end at the new N
        with chop never flipped, so the code reads about 19 C low.
@@ -98,8 +111,8 @@ Results name the run that made them and are schematic figures unless stated.
        trim removes only at 27 C, about 1.4 C for 8 mV.
      - medium
      - A project row bounds the OTA offset at 3 mV, 3 sigma.
-     - ota_offset (row ota_offset, 30 samples at tt). 3.4 mV at 3 sigma (1.08 mV sigma), over the bound, listed in signoff/pending. The model
-       run with that offset in both signs is not built yet.
+     - ota_offset (row ota_offset, 30 samples at tt): @OFFSET_RESULT@. The
+       model run with that offset in both signs is not built yet.
    * - S3
      - Process spread alone uses the whole 0.62 to 1.60 trim, leaving nothing
        for mismatch at the crossed corners.
@@ -107,3 +120,56 @@ Results name the run that made them and are schematic figures unless stated.
      - Trim steps of 2.5 %, scale 1.025^(code-32) from 0.454 to 2.14.
      - Trim sweep of hs_frontend at tt. As R8. The model's trim at the
        crossed corners with 3-sigma ratio and bias errors is not built yet.
+   * - V1
+     - The macro's transient stopped on "timestep too small" (mod_run at tt
+       after 107 cycles, at fast_hot after 39, mod_sweep at -40 C after 33).
+       A step of about 1 ns landed where a slow RC-delayed node crossed a
+       logic threshold, Newton went to NaN in the PSP103 models, which have
+       no voltage limiting, and ngspice never recovered. The pulse clock
+       also lost the breakpoint at the end of some edges.
+     - high
+     - The clock is a PWL that lists every corner, with a breakpoint grid
+       after every edge, second-order gear and a 20 ns step cap. The
+       supply ramps from zero in a part of its own, so no operating point of
+       the macro is needed. The run goes in parts of 20 cycles, each from the
+       node voltages the part before saved, and a part that stops runs again
+       on a finer grid with dense breakpoints where it stopped
+       (doc/failures/benches_newton_nan.rst).
+     - mod_run and mod_sweep reach their end: @V1_RESULT@.
+   * - V2
+     - The steering selects glitched on the previous bit: the ph1 window
+       opened one RC delay after the edge, before the new decision reached
+       b, so QA took eight units for about 4.5 ns (39 such pulses in 200
+       cycles at tt).
+     - high
+     - The ph1 window waits for valid, which rises two gates after the bit
+       latch agrees with the decision. The bit latch is set through chop_d,
+       so b moves only at a decision, and the ph2 window takes a copy of b
+       held since ph2 (doc/failures/hs_ctrl_steering_race.rst). chop enters
+       through a latch that opens when ph2 has ended.
+     - ctrl_check select_extra_changes (project row ctrl_steering), signoff
+       sim at each corner: 12 at tt and fast_hot with the old hs_ctrl, 0 at
+       tt, slow_cold and fast_hot now, and 0 at all nine crossings.
+   * - V3
+     - A cycle of the macro cost about 8.6 s, 90 % of it in device
+       evaluation, so CI could not reach 30 minutes with every run complete.
+     - medium
+     - PWL lists no longer than a part of 20 cycles, a 1 ns grid in the
+       first try of each part, and mod_sweep's five temperatures side by
+       side as one command bench, one ngspice thread each.
+     - @V3_RESULT@
+   * - V4
+     - make conversion took about 27 minutes and stopped on "timestep too
+       small".
+     - medium
+     - As V1 and V3.
+     - @V4_RESULT@
+   * - V5
+     - The leaf schematics were device lists on a grid with every pin on a
+       label, so the input pair, tail and latch of hs_quant could not be told
+       apart.
+     - low
+     - hs_quant and hs_ota are redrawn with wires, placed by function, with
+       the reason for each size beside the device.
+     - doc/hs_quant_schematic.png and doc/hs_ota_schematic.png, made by
+       make figures from the committed schematics.
