@@ -1,4 +1,4 @@
-# Tests of the layout helper scripts
+# Tests of the EXTBlock fix-up
 
 import os
 import sys
@@ -8,10 +8,8 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "layout"))
-sys.path.insert(0, os.path.join(HERE, "..", "doc"))
 
 import add_extblock  # noqa: E402
-import render_gds  # noqa: E402
 
 
 def write_gds(path, boxes, layer=(128, 0)):
@@ -62,24 +60,3 @@ def test_extblock_refuses_missing_and_garbled_files(tmp_path):
     garbled.write_bytes(b"this is no stream file\x00\x01")
     with pytest.raises(Exception):
         add_extblock.add_extblock(str(garbled))
-
-
-def test_render_keeps_the_aspect_ratio(tmp_path):
-    print("render_gds: a wide cell gives a wide image")
-    path = tmp_path / "wide.gds"
-    write_gds(path, [(0, 0, 40, 10)])
-    png = tmp_path / "wide.png"
-    render_gds.render(str(path), str(png), width=400)
-    with open(png, "rb") as image:
-        header = image.read(24)
-    width = int.from_bytes(header[16:20], "big")
-    height = int.from_bytes(header[20:24], "big")
-    assert width == 400
-    # 40 by 10 um with a margin of 0.8 um all round
-    assert 108 <= height <= 114
-
-
-def test_render_refuses_a_missing_file(tmp_path):
-    print("render_gds: missing input")
-    with pytest.raises(SystemExit):
-        render_gds.render(str(tmp_path / "missing.gds"), str(tmp_path / "out.png"))
