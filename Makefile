@@ -68,14 +68,14 @@ test: netlists layout
 	python3 -m pytest -q tests
 
 # Run one 200-cycle conversion at typical, prints count and mu
-conversion: netlists
+conversion: netlists layout
 	signoff sim signoff/hatsense.toml mod_run --corner tt
 
 signoff: netlists layout
 	signoff run signoff/hatsense.toml
 
 # Compare the first 30 cycles at tt with a reltol 1e-4, 0.5 ns step reference
-settings: netlists
+settings: netlists layout
 	signoff sim sweeps/settings.toml settings_check --corner tt --out build/settings
 
 # Run every block bench at every crossing corner of the configuration, two at
