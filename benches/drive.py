@@ -10,12 +10,13 @@ EDGE = 1e-9
 FIRST_EDGE = 2e-6
 # rst_int and chop move this long after a rising clock edge, like hs_decim's flops
 LOGIC_DELAY = 0.5e-9
-# breakpoints every GRID_STEP for a span after each clock edge. The span after
-# a rising edge covers the quantizer's decision, which the drawn quantizer
-# takes 33 ns to 38 ns after the edge at tt and up to 55 ns at slow_cold.
+# breakpoints every GRID_STEP for GRID_SPAN after each clock edge, and every
+# two steps from there to GRID_SPAN_DECISION after a rising edge. The longer
+# span covers the quantizer's decision, which the drawn quantizer takes 33 ns
+# to 38 ns after the edge at tt and up to 55 ns at slow_cold.
 GRID_STEP = 0.5e-9
-GRID_SPAN_RISE = 64e-9
-GRID_SPAN_FALL = 24e-9
+GRID_SPAN = 24e-9
+GRID_SPAN_DECISION = 64e-9
 
 
 def clock_edges(cycles, first=FIRST_EDGE):
@@ -58,9 +59,13 @@ def grid_points(cycles, first=FIRST_EDGE, offset=0.0, step=GRID_STEP, dense=()):
     """
     times = set()
     if step:
+        near = int(round(GRID_SPAN / step))
+        far = int(round((GRID_SPAN_DECISION - GRID_SPAN) / (2 * step)))
         for start, rising in clock_edges(cycles, first):
-            count = int(round((GRID_SPAN_RISE if rising else GRID_SPAN_FALL) / step))
-            times.update(round(start + offset + index * step, 15) for index in range(count + 1))
+            times.update(round(start + offset + index * step, 15) for index in range(near + 1))
+            if rising:
+                times.update(round(start + offset + GRID_SPAN + index * 2 * step, 15)
+                             for index in range(1, far + 1))
     for centre, half_width, dense_step in dense:
         count = int(round(2 * half_width / dense_step))
         times.update(round(centre - half_width + index * dense_step, 15)

@@ -53,13 +53,14 @@ def test_reset_and_chop_edges(tmp_path):
 
 
 def test_grid_spacing_and_span(tmp_path):
-    print("the grid steps 0.5 ns for 64 ns after a rising edge and 24 ns after a falling one")
+    print("the grid steps 0.5 ns for 24 ns after each edge, then 1 ns to 64 ns after a rising one")
     path = tmp_path / "d.spice"
     drive.main(["--cycles", "1", "--settle", "0", "--out", str(path)])
     times, _ = pwl_points(path.read_text(), "vgrid")
     after_rise = [time for time in times if 2e-6 <= time < 2.4e-6]
-    assert len(after_rise) == 129
+    assert len(after_rise) == 49 + 40
     assert after_rise[1] - after_rise[0] == pytest.approx(0.5e-9)
+    assert after_rise[49] - after_rise[48] == pytest.approx(1e-9)
     assert after_rise[-1] == pytest.approx(2e-6 + 64e-9)
     after_fall = [time for time in times if 2.5e-6 <= time < 2.9e-6]
     assert len(after_fall) == 49
@@ -110,4 +111,4 @@ def test_part_of_a_run(tmp_path):
 def test_no_grid():
     print("a grid step of zero gives no breakpoints")
     assert drive.grid_points(3, step=0.0) == [(0.0, 0.0)]
-    assert len(drive.grid_points(3, step=1e-9)) == 1 + 3 * (65 + 25)
+    assert len(drive.grid_points(3, step=1e-9)) == 1 + 3 * (25 + 20 + 25)
