@@ -1,48 +1,59 @@
 Simulation time of the macro
 ============================
 
-The whole-circuit benches (mod_run, mod_sweep, supply) simulate the macro
-with about 330 MOS devices, two npn13G2 and 55 cap_cmim, most of the devices
-in hs_ctrl's kit cells. Every figure below is CPU time of one ngspice thread
-on the schematic netlists, with other runs sharing the 8 cores.
+The whole-circuit benches (mod_run, mod_sweep, supply, and settings_check
+outside CI) simulate the macro with about 560 devices: hs_ctrl's kit cells
+(about 320), the five analog leaves, and the bench's clock drivers and the
+decimation flip-flop that loads bs. About 90 % of the time goes into device
+evaluation, so the time of a run follows the number of time points.
+
+How a run is made
+-----------------
+
+benches/macro.py runs the macro in parts. The first part ramps the supply
+from zero with steps of 2 ns or less and ends 0.25 us before the first clock
+edge. Every later part covers 20 clock cycles and ends in the middle of a
+ph2, when no logic switches. It saves every node voltage with ngspice's
+wrnodev, and the next part starts from those voltages, which its operating
+point holds as initial conditions. Each part has its own PWL clock and
+breakpoint grid, so no source list is longer than 20 cycles.
+
+The first try of a part uses second-order gear, reltol 1e-3, a 20 ns step
+cap, and a breakpoint grid that steps 1 ns for 24 ns after each clock edge
+and 2 ns from there to 64 ns after a rising edge. ngspice limits the first
+step after every breakpoint to a tenth of the gap to the next one, so most
+time points of a cycle sit in these windows. A part that stops on "timestep
+too small" runs again from the same saved state, on a 0.5 ns grid with a
+shorter step cap and with breakpoints every 0.05 ns from 20 ns before the
+time at which it stopped to 10 ns after it. Up to six tries are made.
+
+Where the points go
+-------------------
+
+Time points of one cycle, counted on part 3 of mod_run at tt with the drawn
+quantizer and a 1 ns grid over the whole 64 ns after a rising edge (signoff
+sim of mod_run, extracted hs_quant and hs_ota):
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Settings
-     - Time a clock cycle
-   * - 3-cycle transient, tt, a design run outside signoff before the record lengths were set
-     - gear, reltol 1e-4, abstol 1e-13, vntol 1e-7
-     - 6.6 s
-   * - 3-cycle transient, tt, a design run outside signoff
-     - gear, reltol 1e-3
-     - 2.7 s
-   * - mod_run, 200 cycles, tt, signoff sim of an earlier netlist
-     - backward Euler, reltol 1e-3, steps up to 5 ns
-     - 7.9 s
-   * - mod_run, 200 cycles, fast_hot, a design run outside signoff
-     - gear, reltol 1e-3, trtol 20, steps up to 5 ns
-     - 1.9 s
-   * - supply, 25 cycles, tt, sign-off run
-     - backward Euler, reltol 1e-3, steps up to 2 ns
-     - 8.9 s
-   * - mod_run, tt, sign-off run (stopped after 107 cycles)
-     - backward Euler, reltol 1e-3, steps up to 2 ns
-     - 8.8 s
-   * - mod_run, slow_cold, sign-off run (200 cycles)
-     - backward Euler, reltol 1e-3, steps up to 2 ns
-     - 8.4 s
-   * - mod_run, fast_hot, sign-off run (stopped after 39 cycles)
-     - backward Euler, reltol 1e-3, steps up to 2 ns
-     - 8.9 s
+   * - Time after the rising edge
+     - Points a cycle
+   * - 0 ns to 24 ns
+     - 134
+   * - 24 ns to 64 ns (the quantizer's decision)
+     - 190
+   * - 500 ns to 524 ns (after the falling edge)
+     - 148
+   * - the rest of the cycle
+     - 62
+   * - whole cycle
+     - 534
 
-A cycle costs 2 to 8 s, against the 1 s the plan assumed. Most of it is
-spent in the kit cells of hs_ctrl and in the steps that every clock edge
-forces. No separate 20-cycle run was made at each corner. The per-corner
-times come from the 200-cycle mod_run records of the sign-off run instead.
+The grid from 24 ns to 64 ns now steps 2 ns, which takes about half of its
+190 points.
 
-The record lengths were set from these times. mod_run keeps its 200 cycles,
-which the specification sets. mod_sweep runs 60 cycles at each of its five
-temperatures, not the 100 of the plan, which keeps a count step of about 3
-between neighbouring temperatures and the run under an hour.
+Times of the runs
+-----------------
+
+@TIMES@

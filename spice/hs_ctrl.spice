@@ -41,10 +41,13 @@ xclk_q clk_q ph2 VDD VSS sg13g2_inv_1
 xc_gate c_gate ph2 clk_n VDD VSS sg13g2_nor2_1
 xc c chop c_gate VDD VSS sg13g2_dlhq_1
 
-* chop of the decision, taken in ph2
+* chop of the decision, taken in ph2 once the quantizer has reset
 * The decision at the flip was made before the swap, so it keeps the old sign.
-* chop_d moves only in ph2, when qa and qb are low and the bit latch is closed.
-xchop_d chop_d c ph2 VDD VSS sg13g2_dlhq_1
+* chop_d moves only while clk is low and both qa and qb are low, so the bit
+* latch is closed. Opened with ph2 alone, it moved while the drawn quantizer's
+* outputs were still falling, and the flip cycle's bit changed in ph2.
+xchop_gate chop_gate qa qb clk VDD VSS sg13g2_nor3_1
+xchop_d chop_d c chop_gate VDD VSS sg13g2_dlhq_1
 xchop_dn chop_dn chop_d VDD VSS sg13g2_inv_1
 
 * bit latch, set by the decision in the sign of its own chop
@@ -134,6 +137,7 @@ cw_ph2_sq1 ph2_sq1 VSS 2f
 cw_ph2_sq2 ph2_sq2 VSS 2f
 cw_c_gate c_gate VSS 2f
 cw_c c VSS 2f
+cw_chop_gate chop_gate VSS 2f
 cw_chop_d chop_d VSS 2f
 cw_chop_dn chop_dn VSS 2f
 cw_set_n set_n VSS 2f
