@@ -24,3 +24,11 @@ where both windows change. ctrl_check prints select_extra_changes, the changes
 of sel_a and sel_b beyond one in any half cycle, under the project's row
 ctrl_steering. It was 12 at tt and fast_hot with the old hs_ctrl and 0 at tt,
 slow_cold and fast_hot with the new one (signoff sim of ctrl_check, schematic).
+
+With the drawn quantizer in place, ctrl_check found 16 wrong selects and 3
+overlaps of plate switches at every corner, all in ph2 of the two chop-flip
+cycles. chop_d, then a latch open in ph2, took the new chop as soon as ph2
+began, while the drawn quantizer's qa or qb was still falling, so the set and
+reset inputs of the bit latch swapped and b flipped in ph2. chop_d now opens
+only while clk is low and both qa and qb are low (a NOR of qa, qb and clk), so
+it never moves while a decision is held.
