@@ -55,7 +55,7 @@ schematic or the extracted layout.
      - ota_loop breaks the loop in the transfer, hold and reset
        configurations and reports the lowest gain and margin.
      - ota_loop (rows ota_dc_gain, ota_phase_margin), signoff sim at each
-       corner on the extracted hs_ota: @OTA_RESULT@.
+       corner on the extracted hs_ota: lowest DC gain 64.9 dB and lowest phase margin 56.2 degrees, both at fast_hot in the reset configuration (58.5 degrees at tt, 60.4 at slow_cold).
    * - R5
      - A start-up bench timed against its own final value passes a stuck bias.
      - high
@@ -111,7 +111,7 @@ schematic or the extracted layout.
        trim removes only at 27 C, about 1.4 C for 8 mV.
      - medium
      - A project row bounds the OTA offset at 3 mV, 3 sigma.
-     - ota_offset (row ota_offset, 30 samples at tt): @OFFSET_RESULT@. The
+     - ota_offset (row ota_offset, 30 samples at tt): 1.60 mV at 3 sigma (0.57 mV sigma) on the extracted hs_ota in signoff sim, within the bound after the third attempt of doc/failures/hs_ota_offset_row.rst (1.77 mV on the schematic). The
        model run with that offset in both signs is not built yet.
    * - S3
      - Process spread alone uses the whole 0.62 to 1.60 trim, leaving nothing
