@@ -31,7 +31,7 @@ schematic or the extracted layout.
        fast_hot. signoff sim of quant_decide on the extracted hs_quant: worst
        forward bias 172 mV at slow_cold, -40 C (limit 400 mV), no wrong
        decision at any corner or common mode, including 0.2 V. mod_run at
-       fast_hot: @FH_RESULT@.
+       fast_hot in the sign-off run of .ci/run on a clean clone of commit 99383be: count 103 against 200 mu = 102.61, count_error 0.39.
    * - R2
      - The integrator residue carries across the chop flip while every charge
        changes sign, so the two halves' residues add, up to 1.5 counts.
@@ -39,8 +39,10 @@ schematic or the extracted layout.
      - C_int is swapped end for end in ph1 of the flip cycle, and bs uses chop
        registered on the rising edge, so the decision latched before the swap
        keeps its old sign.
-     - mod_run count_error (row modulator_count), signoff sim at each corner
-       with the drawn hs_quant and hs_ota extracted: @MODRUN_RESULT@.
+     - mod_run count_error (row modulator_count) in the sign-off run of .ci/run on a clean clone of commit 99383be, with hs_quant
+       and hs_ota extracted and the other leaves schematic: 77 at tt
+       (count_error 0.20), 60 at slow_cold (0.54), 103 at fast_hot (0.39),
+       limit 3.
    * - R3
      - A reset switch that follows rst_int for all of cycle 0 throws away the
        charge of cycle 0's ph2 while its bit is counted.
@@ -91,7 +93,8 @@ schematic or the extracted layout.
      - medium
      - C_ptat is 15 units and C_vbe 2, so alpha is 7.5.
      - The model's fine_error_c, not built yet. mod_sweep (row
-       modulator_monotonic), signoff sim at tt: @SWEEP_RESULT@.
+       modulator_monotonic) in the sign-off run of .ci/run on a clean clone of commit 99383be: 18, 21, 24, 28 and 31 of 60 at
+       -40, 0, 40, 85 and 125 C, smallest rise 3 counts.
    * - R10
      - Delay-cell chains for the non-overlap gaps would make every
        whole-circuit run too slow for CI.
@@ -135,7 +138,10 @@ schematic or the extracted layout.
        node voltages the part before saved, and a part that stops runs again
        on a finer grid with dense breakpoints where it stopped
        (doc/failures/benches_newton_nan.rst).
-     - mod_run and mod_sweep reach their end: @V1_RESULT@.
+     - mod_run and mod_sweep reach their end in the sign-off run of .ci/run on a clean clone of commit 99383be: modulator_count
+       0.20, 0.54 and 0.39 at tt, slow_cold and fast_hot, modulator_monotonic
+       3 at tt. Nine of the 64 parts of those runs and supply stopped in their
+       first try, and each ran through in its second.
    * - V2
      - The steering selects glitched on the previous bit: the ph1 window
        opened one RC delay after the edge, before the new decision reached
@@ -157,13 +163,22 @@ schematic or the extracted layout.
      - PWL lists no longer than a part of 20 cycles, a 1 ns grid in the
        first try of each part, and mod_sweep's five temperatures side by
        side as one command bench, one ngspice thread each.
-     - @V3_RESULT@
+     - Not met. make conversion on a clean clone of commit 1ae16a1, alone on
+       the machine, took 5.2 s of CPU time a cycle (529 points a cycle, one
+       part retried) with hs_quant and hs_ota extracted. Three attempts are
+       recorded in doc/timing.rst. The sign-off run of .ci/run took 32
+       minutes with every run complete. make settings found the same 30 bits
+       as a reltol 1e-4, 0.5 ns reference, vbe within 3.3 uV and vint within
+       0.35 mV of a 181 mV swing (schematic). Listed in signoff/pending.
    * - V4
      - make conversion took about 27 minutes and stopped on "timestep too
        small".
      - medium
      - As V1 and V3.
-     - @V4_RESULT@
+     - Not met. make conversion now reaches its end at tt (count 77,
+       count_error 0.20), but took 18.6 minutes on a clean clone of commit
+       1ae16a1, netlisting and drawing included, against 10. Listed in
+       signoff/pending.
    * - V5
      - The leaf schematics were device lists on a grid with every pin on a
        label, so the input pair, tail and latch of hs_quant could not be told

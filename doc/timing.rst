@@ -2,9 +2,9 @@ Simulation time of the macro
 ============================
 
 The whole-circuit benches (mod_run, mod_sweep, supply, and settings_check
-outside CI) simulate the macro with about 560 devices: hs_ctrl's kit cells
-(about 320), the five analog leaves, and the bench's clock drivers and the
-decimation flip-flop that loads bs. About 90 % of the time goes into device
+outside CI) simulate the macro with about 620 devices: hs_ctrl's kit cells
+(about 330), the five analog leaves with hs_quant and hs_ota extracted, and
+the bench's clock drivers and the decimation flip-flop that loads bs. About 90 % of the time goes into device
 evaluation, so the time of a run follows the number of time points.
 
 How a run is made
@@ -56,4 +56,87 @@ The grid from 24 ns to 64 ns now steps 2 ns, which takes about half of its
 Times of the runs
 -----------------
 
-@TIMES@
+Wall times of the whole-circuit runs in the sign-off run of ``.ci/run`` on a
+clean clone of commit 99383be, with hs_quant and hs_ota extracted. All the
+benches of the three configurations ran side by side, and ``make
+crossings`` and ``make settings`` shared the 8 cores for most of that time.
+The points a cycle count every try, the failed ones too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Points a cycle
+     - CPU time a cycle
+     - Parts that stopped in their first try
+   * - mod_run at tt, 4 settling and 200 converting cycles
+     - 22 min
+     - 529
+     - 6.3 s
+     - 1 of 12
+   * - mod_run at slow_cold
+     - 30 min
+     - 700
+     - 6.6 s
+     - 5 of 12
+   * - mod_run at fast_hot
+     - 23 min
+     - 489
+     - 6.7 s
+     - 0 of 12
+   * - mod_sweep, five runs of 64 cycles side by side
+     - 14 min
+     - -
+     - -
+     - 3 of 25
+   * - supply, 29 cycles
+     - 7 min
+     - -
+     - -
+     - 0 of 3
+
+The whole of ``.ci/run`` took 32 minutes. A cycle of the macro costs about
+6.5 s of CPU time while every core is busy.
+
+``make conversion`` on a clean clone of commit 1ae16a1, alone on the machine,
+took 18.6 minutes, netlisting and drawing included, and 5.2 s of CPU time a
+cycle (529 points a cycle, one of 12 parts retried). That misses both the
+3 s a cycle and the 10 minutes that the review of the first landing asked
+for. The drawn cells add to the cost of every point: the extracted hs_ota
+holds 98 device instances, about twice its schematic, because it is drawn
+with single-finger devices, and the two extracted cells add about 500
+wiring capacitors (netlists of the sign-off run above).
+
+Attempts at speed, each measured at tt:
+
+1. Each part of 20 cycles carries its own PWL lists, so no source searches a
+   list of 20,000 points. A 20-cycle run on the schematics took 3.3 s a
+   cycle with a 0.5 ns grid over 24 ns after each edge.
+2. The first try of a part uses a 1 ns grid, with the finer grids only in
+   the retries. On the drawn quantizer this took 375 points a cycle against
+   540, but it stopped in half the parts, because the drawn quantizer
+   decides 33 ns to 55 ns after the edge, past the grid.
+3. The grid reaches 64 ns after a rising edge, with 2 ns steps from 24 ns
+   on, which took the decision span from 190 to about 95 points a cycle and
+   the stops to one part in seven.
+
+Settings against a reference
+----------------------------
+
+``make settings`` runs the first 30 converting cycles at tt twice, side by
+side: once with the settings above, and once with reltol 1e-4, a 0.5 ns step
+cap and the same parts and tries. On the schematic netlists of commit
+1ae16a1 it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bits that differ
+     - 0 of 30
+   * - largest difference of vbe at the end of a phase
+     - 3.3 uV
+   * - largest difference of vint at the end of a phase
+     - 0.35 mV, of a 181 mV swing

@@ -43,7 +43,39 @@ transients in doc/failures/).
 
 ## Results
 
-@RESULTS@
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 99383be
+(the circuits have not changed since). hs_quant and hs_ota are simulated as
+their extracted layouts and the other leaves as schematics, so signoff marks
+the rows "met on the schematic". Mismatch rows use 30 fixed-seed samples at
+tt. A dash means the corner is not one of the row's.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+| --- | --- | --- | --- | --- | --- |
+| quantizer_decision, wrong decisions at 1.08 V, -40 and 125 C | 0 | 0 | 0 | 0 | met, extracted |
+| quantizer_forward_bias, mV | at most 400 | 135 | 172 | 96 | met, extracted |
+| quantizer_decision_low_cm (stretch), wrong decisions at 0.2 V | 0 | 0 | 0 | 0 | met, extracted |
+| quantizer_offset, mV sigma | at most 20 | 8.52 | - | - | met, extracted |
+| current_ratio_error, % sigma at 1.08 V, -40 C | at most 0.6 | 0.370 | - | - | met, schematic |
+| ota_dc_gain, dB | at least 55 | 68.9 | 70.7 | 64.9 | met, hs_ota extracted |
+| ota_phase_margin, degrees | at least 55 | 58.5 | 60.4 | 56.2 | met, hs_ota extracted |
+| bias_startup, us | at most 20 | 0.114 | 0.271 | 0.141 | met, schematic, and the start-up fault is caught |
+| supply_current, uA at 1.2 V, 27 C | at most 40 | 38.98 | - | - | met |
+| modulator_count, counts | at most 3 | 0.20 | 0.54 | 0.39 | met |
+| modulator_monotonic, counts | at least 1 | 3 | - | - | met |
+| ota_offset (the project's own), mV at 3 sigma | at most 3 | 1.60 | - | - | met, extracted (the negative side is -1.84) |
+| ctrl_selects (the project's own), wrong select values | 0 | 0 | 0 | 0 | met |
+| ctrl_steering (the project's own), extra select changes | 0 | 0 | 0 | 0 | met |
+| quantizer_decision_drawn (signoff/hs_quant.toml) | 0 | 0 | 0 | 0 | met, extracted, with DRC clean, LVS matched and the merged-well fault caught |
+| ota_phase_margin_drawn (signoff/hs_ota.toml), degrees | at least 55 | 58.5 | 60.4 | 56.3 | met, extracted, with DRC clean and LVS matched |
+| model, fine, coarse and logic rows | | | | | pending: not built yet |
+
+The 200-cycle mod_run counts 77 ones at tt, 60 at slow_cold and 103 at
+fast_hot, against 200 times mu = 0.3840, 0.2973 and 0.5131 from the same
+runs' VBE (665.2, 753.0 and 531.6 mV) and delta-VBE (55.29, 42.47 and
+74.69 mV). mod_sweep counts 18, 21, 24, 28 and 31 of 60 at -40, 0, 40, 85 and
+125 C. Outside CI, `make crossings` met every row at nine crossed corners
+(doc/crossings.rst), and `make settings` found the same 30 bits as a
+reltol 1e-4, 0.5 ns reference (doc/timing.rst).
 
 ## Commands
 
@@ -52,7 +84,7 @@ of the checkout:
 
 | command | what it does |
 | --- | --- |
-| `make conversion` | netlists and draws the cells and runs one 200-cycle conversion at typical, printing the count and mu (@CONVERSION_TIME@) |
+| `make conversion` | netlists and draws the cells and runs one 200-cycle conversion at typical, printing the count and mu (18.6 minutes on a clean clone, alone on the machine) |
 | `make test` | netlists the schematics, draws the layouts and runs the project's tests (pytest) |
 | `make layout` | draws hs_quant and hs_ota into build/layout/ |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn cells (doc/layout_rules.rst) |
@@ -63,7 +95,8 @@ of the checkout:
 
 `.ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest, klayout),
 runs `make test`, `make layout` and `make rules`, then `signoff run` on every
-configuration in signoff/ side by side, and prints signoff/pending. @CI_TIME@
+configuration in signoff/ side by side, and prints signoff/pending. On 8 cores the whole of .ci/run took 32 minutes, most of it
+in the three mod_run corners, which share the cores with the other benches.
 
 ## Sign-off
 
