@@ -22,9 +22,8 @@ xctrl VDD VSS clk rst_int chop qa qb clk_q bs sel_a sel_b p_vg p_inv v_vg v_inv 
 
 * n-well to substrate capacitance of hs_quant's two input wells (estimate).
 * Magic's extraction rules for this kit leave it out, so it is added here for
-* the drawn quantizer and its LVS schematic alike. Without it the decision
-* kicked vq and vint so hard that whole-circuit transients stopped within a
-* few cycles.
+* the drawn quantizer and its LVS schematic alike. Without it, runs with the
+* drawn quantizer stopped within a few cycles at every corner.
 cw_inp_well vint VSS 10f
 cw_inn_well vq VSS 10f
 
