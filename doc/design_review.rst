@@ -166,8 +166,8 @@ schematic or the extracted layout.
      - Not met. make conversion on a clean clone of commit 1ae16a1, alone on
        the machine, took 5.2 s of CPU time a cycle (529 points a cycle, one
        part retried) with hs_quant and hs_ota extracted. Three attempts are
-       recorded in doc/timing.rst. The sign-off run of .ci/run took 32
-       minutes with every run complete. make settings found the same 30 bits
+       recorded in doc/timing.rst. .ci/run took 33 minutes on a clean clone
+       of commit 8c10696 with every run complete. make settings found the same 30 bits
        as a reltol 1e-4, 0.5 ns reference, vbe within 3.3 uV and vint within
        0.35 mV of a 181 mV swing (schematic). Listed in signoff/pending.
    * - V4

@@ -96,7 +96,9 @@ The points a cycle count every try, the failed ones too.
      - -
      - 0 of 3
 
-The whole of ``.ci/run`` took 32 minutes. A cycle of the macro costs about
+The whole of ``.ci/run`` took 32 minutes there, and 33 minutes alone on the
+machine on a clean clone of commit 8c10696, with the same figures and the
+same parts retried. A cycle of the macro costs about
 6.5 s of CPU time while every core is busy.
 
 ``make conversion`` on a clean clone of commit 1ae16a1, alone on the machine,

@@ -43,8 +43,9 @@ transients in doc/failures/).
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 99383be
-(the circuits have not changed since). hs_quant and hs_ota are simulated as
+Figures from the sign-off runs of `.ci/run` on clean clones of commits 99383be
+and 8c10696, which gave the same figures (the circuits have not changed
+since). hs_quant and hs_ota are simulated as
 their extracted layouts and the other leaves as schematics, so signoff marks
 the rows "met on the schematic". Mismatch rows use 30 fixed-seed samples at
 tt. A dash means the corner is not one of the row's.
@@ -95,8 +96,9 @@ of the checkout:
 
 `.ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest, klayout),
 runs `make test`, `make layout` and `make rules`, then `signoff run` on every
-configuration in signoff/ side by side, and prints signoff/pending. On 8 cores the whole of .ci/run took 32 minutes, most of it
-in the three mod_run corners, which share the cores with the other benches.
+configuration in signoff/ side by side, and prints signoff/pending. On 8 cores the whole of .ci/run took 33 minutes on a clean
+clone of commit 8c10696, most of it in the three mod_run corners, which share
+the cores with the other benches.
 
 ## Sign-off
 
