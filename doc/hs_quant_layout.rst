@@ -95,14 +95,15 @@ all on the extracted layout unless the row says schematic.
      - 2067 um2 (84.5 um by 24.5 um)
      - sign-off run
 
-The whole-circuit mod_run at slow_cold, with the layout key added to
-hatsense.toml, stops at its operating point. The design failure note
-"Whole-circuit run at slow_cold with the drawn hs_quant" gives the runs.
-
 Magic's extraction rules for this kit leave out the capacitance of an
 n-well to the substrate, so the extracted netlist has no well capacitance on
 inp and inn. The schematic carries an estimate of 10 fF on each input (CWP
-and CWN), which the LVS netlist leaves out.
+and CWN), which the LVS netlist leaves out, and spice/hatsense.spice adds the
+same estimate on vint and vq for the whole-circuit benches. With it, and
+with the breakpoint grid reaching over the drawn quantizer's later decision,
+mod_run converts at every corner with the drawn cell (see the design failure
+note "Whole-circuit run at slow_cold with the drawn hs_quant" and the
+README's results).
 
 Figures
 -------

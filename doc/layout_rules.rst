@@ -69,11 +69,24 @@ twice the required space.
 TM2.bR is a recommended rule in the kit's deck, which runs it only on
 request. The script always holds it.
 
+Results on the drawn cells
+--------------------------
+
+``make rules`` in .ci/run on a clean clone of commit 8c10696, on the GDS
+that ``make layout`` drew there, found no violation:
+
+- hs_quant: the farthest N+ point lies 11.70 um from a substrate tie, and
+  no line is wider than 0.39 um on Metal2 to Metal5. Beside the wide Metal1
+  lines no space is under 0.44 um.
+- hs_ota: the farthest N+ point lies 13.65 um from a substrate tie. No space
+  beside a wide line is under 0.44 um on Metal1 or under 0.48 um on Metal2
+  to Metal5, and no line is wider than 10 um or, on TopMetal2, 5 um.
+
 Results on kit cells
 --------------------
 
-hs_quant and hs_ota are not drawn yet. The script was run on copies of the
-kit's own GDS libraries in build/layout/:
+Before the cells were drawn, the script was run on copies of the kit's own
+GDS libraries in build/layout/:
 
 - sg13g2_stdcell.gds, 84 cells: no violation. The farthest N+ point lies
   1.64 um from a tie, and the smallest space beside a wide Metal1 line is

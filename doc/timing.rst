@@ -113,15 +113,19 @@ wiring capacitors (netlists of the sign-off run above).
 Attempts at speed, each measured at tt:
 
 1. Each part of 20 cycles carries its own PWL lists, so no source searches a
-   list of 20,000 points. A 20-cycle run on the schematics took 3.3 s a
-   cycle with a 0.5 ns grid over 24 ns after each edge.
+   list of 20,000 points. A 20-cycle trial deck, run by signoff sim at tt on
+   the schematics alone on the machine, took 3.3 s a cycle with a 0.5 ns
+   grid over 24 ns after each edge.
 2. The first try of a part uses a 1 ns grid, with the finer grids only in
-   the retries. On the drawn quantizer this took 375 points a cycle against
-   540, but it stopped in half the parts, because the drawn quantizer
-   decides 33 ns to 55 ns after the edge, past the grid.
+   the retries. In signoff sim runs of mod_run, with the schematics this
+   took 375 points a cycle against 540, but with the drawn quantizer
+   extracted the first try stopped in half the parts, because the drawn
+   quantizer decides 33 ns to 55 ns after the edge, past the grid.
 3. The grid reaches 64 ns after a rising edge, with 2 ns steps from 24 ns
-   on, which took the decision span from 190 to about 95 points a cycle and
-   the stops to one part in seven.
+   on. In the sign-off runs above (extracted cells) the first try stopped in
+   9 of 64 parts. The 190 points of the decision span in the table above
+   were counted with 1 ns steps there, and 2 ns steps put about half as many
+   breakpoints into it.
 
 Settings against a reference
 ----------------------------
