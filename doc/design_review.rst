@@ -153,9 +153,11 @@ schematic or the extracted layout.
        so b moves only at a decision, and the ph2 window takes a copy of b
        held since ph2 (doc/failures/hs_ctrl_steering_race.rst). chop enters
        through a latch that opens when ph2 has ended.
-     - ctrl_check select_extra_changes (project row ctrl_steering), signoff
-       sim at each corner: 12 at tt and fast_hot with the old hs_ctrl, 0 at
-       tt, slow_cold and fast_hot now, and 0 at all nine crossings.
+     - ctrl_check select_extra_changes (project row ctrl_steering): 12 at tt
+       and fast_hot with the old hs_ctrl (signoff sim, schematic), 0 at tt,
+       slow_cold and fast_hot in the sign-off run of .ci/run on a clean
+       clone of commit 8c10696 (hs_quant extracted), and 0 at all nine
+       crossings (make crossings, schematic). ctrl_selects is 0 there too.
    * - V3
      - A cycle of the macro cost about 8.6 s, 90 % of it in device
        evaluation, so CI could not reach 30 minutes with every run complete.
