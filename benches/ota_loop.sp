@@ -120,6 +120,9 @@ let adb1 = db(ac1.gain1)
 let adb2 = db(ac1.gain2)
 let adb3 = db(ac1.gain3)
 
+* keep the loop gain of the three configurations for the datasheet
+wrdata ota_loop_gain.txt tdb1 tph1 tdb2 tph2 tdb3 tph3
+
 * Take the DC gain as the OTA's own gain vint/(vinv - vg) at 10 Hz, in the
 * loop's operating point and with its real load
 let fail = 0
