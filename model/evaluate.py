@@ -364,6 +364,7 @@ def main(argv=None):
         if arguments.command == "transfer":
             transfer = fit_transfer(arguments.params, arguments.dir)
             transfer["generator"] = f"model/evaluate.py transfer {arguments.params}"
+            transfer["note"] = "Generated from the real-number model in Icarus, not edited by hand"
             Path(arguments.out).write_text(json.dumps(transfer, indent=2) + "\n")
             for name in ("a_c", "b_c", "residual_27_c", "max_fit_residual_c", "target_c", "trim_step_c"):
                 print(f"{name} = {format_value(transfer[name])}")

@@ -125,7 +125,7 @@ module model_tb;
             @(posedge clk);
             #1;
             corrected = ones + (record_chop ? -1.0 : 1.0) * dut.v / dut.residue_step;
-            $display("record temperature=%.6f trim=%0d count=%0d chop=%0d v=%.9e residue_step=%.9e corrected=%.6f bits=%s",
+            $display("record temperature=%.6f trim=%0d count=%0d chop=%0d v=%.9e residue_step=%.9e corrected=%.9f bits=%s",
                      temperature, trim_code, ones, record_chop, dut.v, dut.residue_step, corrected, bits);
             $display("end records=1");
             $finish;
@@ -183,7 +183,7 @@ module model_tb;
             // Residue with the chop sign of the last cycle
             sign = chop_last ? -1.0 : 1.0;
             corrected = (ones + sign * dut.v / dut.residue_step) * 4096.0 / length;
-            $display("conv index=%0d temperature=%.6f trim=%0d range=%0d code=%0d ones=%0d chop=%0d v=%.9e residue_step=%.9e corrected=%.6f cycles=%0d",
+            $display("conv index=%0d temperature=%.6f trim=%0d range=%0d code=%0d ones=%0d chop=%0d v=%.9e residue_step=%.9e corrected=%.9f cycles=%0d",
                      conversion, temperature, trim_code, range_code, code, ones, chop_last,
                      dut.v, dut.residue_step, corrected, cycle_count);
             conversion++;
