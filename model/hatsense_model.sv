@@ -217,27 +217,31 @@ module hatsense_model (
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
     endfunction
 
-    // Decide at the rising edge on the held state
+    // Decide at the rising edge on the held state, with the chop of the
+    // previous cycle because a flip's swap comes after this decision
     initial bs = 1'b0;
     always @(posedge clk)
         if (loaded) bs <= (v > quant_offset) ^ chop_previous;
 
-    // Reset, swap and transfer of the cycle
+    // Reset, swap and transfer of the cycle. rst_int and chop are taken here,
+    // in ph1, because the reset and the C_int swap act before the transfer.
     always @(negedge clk) begin : transfer
-        real c, b, c_s;
+        real chop_sign, b, c_s;
         if (!loaded) disable transfer;
         update_operating_point();
 
+        // Reset in cycle 0, mirror v about vg at the chop flip
         if (rst_int) v = 0.0;
         if (chop != chop_previous) v = -v;
         chop_previous = chop;
 
-        c   = chop ? -1.0 : 1.0;
+        // Transfer C_ptat (b = 0) or C_vbe (b = 1)
+        chop_sign = chop ? -1.0 : 1.0;
         b   = bs ? 1.0 : 0.0;
         c_s = bs ? c_vbe : c_ptat;
         v = g_s(c_s) * v
-            + h_s(c_s) * (c * (1.0 - b) * (c_ptat / c_int) * delta_vbe
-                          - c * b * (c_vbe / c_int) * vbe_1
+            + h_s(c_s) * (chop_sign * (1.0 - b) * (c_ptat / c_int) * delta_vbe
+                          - chop_sign * b * (c_vbe / c_int) * vbe_1
                           + (c_s / c_int) * ota_offset)
             + noise_sigma * noise_scale * gaussian();
     end

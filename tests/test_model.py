@@ -276,3 +276,12 @@ def test_broken_parameter_files_fail(folder):
             evaluate.read_params(path)
         with pytest.raises(evaluate.ModelError, match="hatsense_model|vvp failed"):
             evaluate.run_conversions(path, folder, [27.0], noise_scale=0.0)
+
+
+@pytest.mark.parametrize("plusargs", [
+    {"temps": "27,,30"}, {"temps": "27,warm"}, {"trim": 64}, {"range": 2}, {"count": 0},
+])
+def test_bad_testbench_arguments_fail(folder, plusargs):
+    print(f"testbench arguments {plusargs}")
+    with pytest.raises(evaluate.ModelError, match="model_tb"):
+        evaluate.run_testbench(EXAMPLE, folder, plusargs)
