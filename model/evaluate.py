@@ -213,7 +213,7 @@ def fit_transfer(params, folder):
     a, b = np.polyfit(mu, temperatures, 1)
     fitted = a * mu + b
 
-    # Residual, target and trim step from 27 C at codes 32 and 33
+    # Take the residual, target and trim step at 27 C, codes 32 and 33
     progress("27 C at codes 32 and 33")
     at_27 = {}
     for code in (TRIM_NOMINAL, TRIM_NOMINAL + 1):
@@ -288,7 +288,7 @@ def judge(params, transfer, folder):
     coarse_error, coarse_at = worst_error(SWEEP_C, coarse_readings)
     untrimmed_error, untrimmed_at = worst_error(SWEEP_C, untrimmed_readings)
 
-    # Resolution from 30 seeds at 27 C
+    # Measure the resolution with 30 seeds at 27 C
     progress(f"resolution at 27 C, seeds {RESOLUTION_SEEDS[0]} to {RESOLUTION_SEEDS[-1]}")
     corrected = []
     for seed in RESOLUTION_SEEDS:
@@ -297,7 +297,7 @@ def judge(params, transfer, folder):
     sigma = float(np.std(corrected, ddof=1))
     quantization = abs(transfer["a_c"]) / FULL_SCALE / math.sqrt(12)
 
-    # Table for the datasheet plots
+    # Write the table for the datasheet plots
     table = folder / "judge_table.csv"
     with table.open("w", newline="") as handle:
         writer = csv.writer(handle)

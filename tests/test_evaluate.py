@@ -120,7 +120,7 @@ def test_judge_typical(transfer, tmp_path):
     assert 0.005 < sigma < 0.03
     assert float(values["resolution_c"]) == pytest.approx(math.hypot(quantization, sigma), abs=2e-4)
 
-    # Table for the plots
+    # Check the table for the plots
     with open(tmp_path / "judge_table.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [float(r["temperature_c"]) for r in rows] == evaluate.SWEEP_C
