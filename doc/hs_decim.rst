@@ -114,3 +114,37 @@ nets, and times the routed layout at the slow and fast Liberty corners one
 at a time. It also runs the kit's DRC deck on the final GDS. The deck's
 global density rules judge a whole chip after its fill, so they are run and
 printed apart from the other rules.
+
+Results
+-------
+
+Figures from `signoff sim` of logic_bench and logic_flow at tt, outside CI,
+on the RTL of this page. logic_bench simulates the RTL around the model with
+tests/cases/model_params_example.txt. logic_flow times the routed layout with
+the parasitics that the flow extracts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Failed checks of logic_bench
+     - 0
+   * - Unknown output samples after reset
+     - 0
+   * - Worst setup slack, slow and fast Liberty, 5 % derate
+     - 299.0 ns
+   * - Worst hold slack, slow and fast Liberty, 5 % derate
+     - 0.128 ns (fast)
+   * - Violations of the detailed router and of the kit's layer rules
+     - 0
+   * - Global density rules missed by the block alone
+     - 9
+   * - Cells besides fill
+     - 319
+   * - Power estimate at the typical Liberty corner
+     - 4.0 uW, 3.4 uA at 1.2 V
+
+The power estimate uses OpenSTA's default switching activity on the inputs
+and is quoted apart from the supply current of the analog macro. Most of it
+is the internal power of the flip-flops at each clock edge.
