@@ -10,7 +10,7 @@ LAYOUTS := hs_quant hs_ota
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 LVS_NETLISTS := build/lvs/hs_quant.spice
 
-.PHONY: all netlists layout figures test conversion signoff settings crossings rules clean
+.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks clean
 
 all: netlists layout
 
@@ -89,6 +89,26 @@ crossings: netlists
 	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc' <build/crossings/runs
 	python3 crossings/collect.py --runs build/crossings --config crossings/crossings.toml \
 	    --rst doc/crossings_figures.rst
+
+# Fit A, B, the trim target and the trim step on the typical corner's model.
+# Writes the generated model/transfer.json and model/typical_params.txt.
+MODEL_RUN := build/transfer/spec/transfer/tt
+transfer: netlists layout
+	signoff sim sweeps/model.toml transfer --corner tt --out build/transfer
+	cp $(MODEL_RUN)/transfer.json model/transfer.json
+	cp $(MODEL_RUN)/typical_params.txt model/typical_params.txt
+
+# The model with the OTA offset and 3-sigma mismatch at the three corners, and
+# the trim at the crossed bipolar and resistor corners, two runs at a time
+model_checks: netlists layout
+	rm -rf build/model_checks
+	mkdir -p build/model_checks
+	printf '%s\n' "variants tt" "variants slow_cold" "variants fast_hot" "trim hbtw_resb" \
+	    "trim hbtb_resw" "trim slow_cold" "trim fast_hot" >build/model_checks/runs
+	xargs -P 2 -L 1 sh -c 'echo "model_checks: $$0 at $$1"; \
+	    signoff sim sweeps/model.toml $$0 --corner $$1 --out build/model_checks/$$0.$$1 \
+	        >build/model_checks/$$0.$$1.out 2>&1; echo $$? >build/model_checks/$$0.$$1.rc' \
+	    <build/model_checks/runs
 
 # Check LU.b and the wide-metal spacing rules on every drawn cell
 rules:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # hatsense model bench, block fits and a transistor record against the model
 
-import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -54,17 +53,15 @@ def residue_corrected(count, residue, vbe_one, vbe_high, parameters):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     celsius = float(os.environ["SIGNOFF_TEMP"])
-    with open(TRANSFER) as handle:
-        transfer = json.load(handle)
+    transfer = evaluate.load_transfer(TRANSFER)
 
     # Start the transistor record, fit the blocks beside it
     with ThreadPoolExecutor(max_workers=1) as pool:
         record_job = pool.submit(transistor_record, folder)
         try:
             parameters_path = fit.parameters(os.environ, os.path.join(folder, "fit"))
-            parameters = evaluate.read_parameters(parameters_path)
-            model_count, model_corrected = evaluate.record(parameters_path, celsius,
-                                                           os.path.join(folder, "record"))
+            parameters = evaluate.read_params(parameters_path)
+            model = evaluate.record(parameters_path, celsius, os.path.join(folder, "record"))
             figures = evaluate.judge(parameters_path, transfer, os.path.join(folder, "judge"))
         except Exception:
             record_job.cancel()
@@ -74,13 +71,15 @@ def main():
     # Compare the counts, then the residue-corrected counts
     corrected = residue_corrected(count, residue, vbe_one, vbe_high, parameters)
     print(f"transistor_count = {count}")
-    print(f"model_count = {model_count}")
-    print(f"agreement_counts = {abs(model_count - count)}")
+    print(f"model_count = {model['count']}")
+    print(f"agreement_counts = {abs(model['count'] - count)}")
     print(f"transistor_corrected_count = {corrected:.3f}")
-    print(f"model_corrected_count = {model_corrected:.3f}")
-    print(f"agreement_corrected_counts = {abs(model_corrected - corrected):.3f}")
+    print(f"model_corrected_count = {model['corrected']:.3f}")
+    print(f"agreement_corrected_counts = {abs(model['corrected'] - corrected):.3f}")
+    print(f"model: per-temperature readings in {figures.pop('table')}", file=sys.stderr)
+    figures.pop("corner")
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {evaluate.format_value(value)}")
     return 0
 
 
