@@ -1,0 +1,411 @@
+#!/usr/bin/env python3
+# hatsense model parameters from block simulations
+
+import argparse
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import blocks  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+T_REFERENCE = 300.15
+
+TEMPERATURES = tuple(round(value, 2) for value in np.linspace(-40.0, 125.0, 10))
+TRIM_CELSIUS = 27.0
+TRIM_GROUPS = 4
+WORKERS = 4
+
+# Noise spectra from 1 kHz, about the rate of a coarse conversion. Slower
+# drift is removed by the reset of each conversion and the chop at its middle.
+NOISE_LOW = 1e3
+NOISE_HIGH = 1e10
+NOISE_POINTS = 20
+PARASITIC_FREQUENCY = 1e4
+
+# Sanity ranges of the operating points, outside which a run is taken as failed
+UNIT_CURRENT_RANGE = (0.05e-6, 50e-6)
+RATIO_RANGE = (6.0, 10.0)
+SETTLED_VOLTS = 20e-6
+
+# End of ph1 to end of ph2 at the macro's 1 MHz clock
+HALF_PERIOD = 0.5e-6
+
+KEYS = ([f"vbe1_c{index}" for index in range(4)] + [f"vbep_c{index}" for index in range(4)]
+        + ["power1_c0", "power1_c1", "powerp_c0", "powerp_c1", "rth", "ideality"]
+        + [f"trim_scale_{code:02d}" for code in range(64)]
+        + ["c_vbe", "c_ptat", "c_int", "c_par", "ota_gain", "ota_offset", "quant_offset",
+           "noise_sigma"])
+
+
+class FitError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"fit: {text}", file=sys.stderr, flush=True)
+
+
+# Fits
+
+def junction_t(celsius, power, rth):
+    """Normalized junction temperature t = (Tj - 300.15 K)/100 K."""
+    return (np.asarray(celsius) + KELVIN + rth * np.asarray(power) - T_REFERENCE) / 100.0
+
+
+def polynomial(t, values, degree):
+    """Coefficients c0.. of a least-squares polynomial in t, and the largest residual."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.size <= degree or not np.all(np.isfinite(values)):
+        raise FitError(f"{t.size} points for a fit of degree {degree}")
+    coefficients = np.polynomial.polynomial.polyfit(t, values, degree)
+    residual = np.max(np.abs(np.polynomial.polynomial.polyval(t, coefficients) - values))
+    return coefficients, residual
+
+
+def ideality(vbe, current, celsius=TRIM_CELSIUS):
+    """n from the slope of VBE against ln I, n = slope/(k T/q)."""
+    slope = np.polyfit(np.log(np.asarray(current)), np.asarray(vbe), 1)[0]
+    return slope / (BOLTZMANN * (celsius + KELVIN) / CHARGE)
+
+
+def band_power(frequency, density, start, stop):
+    """Integral of a noise density (V/sqrt(Hz)) squared from start to stop, in V^2."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if start < frequency[0] or stop > frequency[-1] or stop <= start:
+        raise FitError(f"band {start:.3g} Hz to {stop:.3g} Hz is outside the spectrum "
+                       f"{frequency[0]:.3g} Hz to {frequency[-1]:.3g} Hz")
+    inside = (frequency > start) & (frequency < stop)
+    grid = np.concatenate([[start], frequency[inside], [stop]])
+    values = np.interp(grid, frequency, power)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def difference_power(frequency, density, delay, start, stop):
+    """Noise power of the difference of two samples of a node taken delay apart, V^2.
+
+    The weight 2(1 - cos(2 pi f delay)) swings faster than a log grid can
+    follow, so it is applied on a fine linear grid up to 100/delay and taken
+    as its mean of 2 above.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    band_power(frequency, density, start, stop)
+    edge = min(stop, 100.0 / delay)
+    fine = np.append(np.arange(start, edge, 1.0 / (40.0 * delay)), edge)
+    weighted = np.interp(fine, frequency, power) * 2 * (1 - np.cos(2 * math.pi * fine * delay))
+    total = float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(fine)))
+    if stop > edge:
+        total += 2 * band_power(frequency, density, edge, stop)
+    return total
+
+
+def sampled_noise(frequency, density, tau, start=NOISE_LOW):
+    """Noise power of a node sampled with time constant tau: its band up to 1/(4 tau)."""
+    return band_power(frequency, density, start, 1.0 / (4.0 * tau))
+
+
+def output_noise(capacitors, frontend, ota, reference, celsius):
+    """Noise power at the integrator output in a cycle of each bit, V^2, by source.
+
+    frontend holds the sampled noise power of vbe at one and at p units, ota the
+    OTA's own input-referred sampled noise power and reference that of the
+    change of vg from the end of ph1 to the end of ph2.
+    """
+    kt = BOLTZMANN * (celsius + KELVIN)
+    c_int = capacitors["c_int"]
+    par = capacitors["c_par"]
+    cycles = {}
+    for bit, c_s, vbe_power in ((0, capacitors["c_ptat"], frontend[1] + frontend["p"]),
+                                (1, capacitors["c_vbe"], frontend[1])):
+        gain = c_s / c_int
+        # C_s is sampled twice a cycle, at the end of ph1 and of ph2, and the
+        # change of vg between the two moves every plate on vinv
+        cycles[bit] = {"frontend": gain ** 2 * vbe_power,
+                       "switches": 2 * kt / c_s * gain ** 2,
+                       "ota": ota * ((c_int + c_s + par) / c_int) ** 2,
+                       "reference": reference * ((c_s + par) / c_int) ** 2}
+    return cycles
+
+
+# Block runs
+
+def run_jobs(jobs, workers):
+    """Run (name, function) pairs side by side. Returns the results by name, raises the first error."""
+    def one(job):
+        name, function = job
+        start = time.monotonic()
+        try:
+            result = function()
+        except Exception as error:  # noqa: BLE001, reported with its run below
+            progress(f"{name} failed: {error}")
+            return name, error
+        progress(f"{name} done in {time.monotonic() - start:.1f} s")
+        return name, result
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(pool.map(one, jobs))
+    errors = [(name, result) for name, result in results.items() if isinstance(result, Exception)]
+    if errors:
+        name, error = errors[0]
+        raise FitError(f"{len(errors)} of {len(jobs)} runs failed, first {name}: {error}")
+    return results
+
+
+def check_current(name, current):
+    if not UNIT_CURRENT_RANGE[0] < current < UNIT_CURRENT_RANGE[1]:
+        raise FitError(f"{name}: unit current {current:.4g} A is outside the running range")
+
+
+def check_settled(name, final, early):
+    if abs(final - early) > SETTLED_VOLTS:
+        raise FitError(f"{name}: vbe moved {1e6 * abs(final - early):.1f} uV in the last us")
+
+
+def parameters(environ, folder, workers=WORKERS):
+    """Fit the model at the corner of environ's header. Returns the path of the parameter file."""
+    started = time.monotonic()
+    os.makedirs(folder, exist_ok=True)
+    with open(environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    with open(os.path.join(ROOT, "spice", "hatsense.spice")) as handle:
+        macro = handle.read()
+    with open(os.path.join(environ["PDK_ROOT"], blocks.HBT_MODELS), encoding="latin-1") as handle:
+        hbt_models = handle.read()
+    vdd = blocks.header_value(header, "vdd")
+    corner_celsius = blocks.header_value(header, "temp")
+    corner = environ.get("SIGNOFF_CORNER", "unnamed")
+    progress(f"corner {corner}, {vdd} V, {corner_celsius} C")
+
+    # Read the capacitors and the thermal resistance
+    coefficients = blocks.cmim_coefficients(header)
+    capacitors = blocks.scnet_capacitors(netlist, coefficients)
+    at_corner = blocks.scnet_capacitors(netlist, coefficients, corner_celsius)
+    qa = blocks.instance(blocks.subcircuit(netlist, "hs_frontend"), "XQA")
+    rth = blocks.rth_npn13g2(hbt_models, {key: qa[key] for key in ("nx", "selft") if key in qa})
+    rth_selfheating = blocks.rth_npn13g2(hbt_models, {"nx": qa.get("nx", "1"), "selft": "1"})
+    vbe_load = at_corner["c_ptat"] + at_corner["c_vbe"] + blocks.wire_load(macro, "vbe")
+    vinv_wire = blocks.wire_load(macro, "vinv")
+    progress(f"C_vbe {capacitors['c_vbe'] * 1e15:.2f} fF, C_ptat {capacitors['c_ptat'] * 1e15:.2f} fF, "
+             f"C_int {capacitors['c_int'] * 1e15:.2f} fF, rth {rth:.4g} K/W")
+
+    # Define the runs
+    jobs = []
+    for celsius in TEMPERATURES:
+        name = f"frontend_{celsius:+.2f}C".replace("+", "p").replace("-", "m").replace(".", "_")
+        jobs.append((name, lambda name=name, celsius=celsius: blocks.run(
+            folder, name, blocks.temperature_deck(vbe_load), environ,
+            ["current_p", "current_1", "vbe_p", "vbe_1", "vbe_p_early", "vbe_1_early"], celsius)))
+    codes = list(range(64))
+    for group in range(TRIM_GROUPS):
+        part = codes[group::TRIM_GROUPS]
+        name = f"trim_{group}"
+        required = [f"{kind}_{code:02d}" for code in part for kind in ("current", "vbe", "early")]
+        jobs.append((name, lambda name=name, part=part, required=required: blocks.run(
+            folder, name, blocks.trim_deck(part, vbe_load, vdd), environ, required, TRIM_CELSIUS)))
+    for units in (1, blocks.UNITS_P):
+        name = f"noise_vbe_{units}"
+        jobs.append((name, lambda name=name, units=units: blocks.run(
+            folder, name,
+            blocks.frontend_noise_deck(units, blocks.wire_load(macro, "vbe"), NOISE_LOW, NOISE_HIGH,
+                                       NOISE_POINTS, with_vg=units == 1),
+            environ, ["current", "vbe", "resistance"], corner_celsius)))
+    jobs.append(("ota_loop", lambda: blocks.run(
+        folder, "ota_loop", blocks.ota_loop_deck(NOISE_LOW, NOISE_HIGH, NOISE_POINTS), environ,
+        ["ota_gain", "crossover", "vint_dc"], corner_celsius)))
+    jobs.append(("ota_offset", lambda: blocks.run(
+        folder, "ota_offset", blocks.ota_offset_deck(), environ, ["ota_offset"], corner_celsius)))
+    wire_lines = f"CWV net 0 {vinv_wire:.6e}"
+    jobs.append(("vinv_parasitic", lambda: blocks.run(
+        folder, "vinv_parasitic", blocks.parasitic_deck(PARASITIC_FREQUENCY, wire_lines), environ,
+        ["node_cap_ptat", "node_cap_vbe"], corner_celsius)))
+
+    progress(f"{len(jobs)} runs, {workers} at a time")
+    results = run_jobs(jobs, workers)
+
+    # Fit VBE and power against temperature
+    rows = []
+    for celsius in TEMPERATURES:
+        name = f"frontend_{celsius:+.2f}C".replace("+", "p").replace("-", "m").replace(".", "_")
+        figures = results[name]
+        check_current(name, figures["current_1"])
+        ratio = figures["current_p"] / figures["current_1"]
+        if not RATIO_RANGE[0] < ratio < RATIO_RANGE[1]:
+            raise FitError(f"{name}: current ratio {ratio:.3f} is outside {RATIO_RANGE}")
+        check_settled(name, figures["vbe_p"], figures["vbe_p_early"])
+        check_settled(name, figures["vbe_1"], figures["vbe_1_early"])
+        rows.append((celsius, figures["vbe_1"], figures["current_1"], figures["vbe_p"],
+                     figures["current_p"]))
+    table = np.array(rows)
+    celsius = table[:, 0]
+    power_1 = table[:, 1] * table[:, 2]
+    power_p = table[:, 3] * table[:, 4]
+    vbe1, vbe1_residual = polynomial(junction_t(celsius, power_1, rth), table[:, 1], 3)
+    vbep, vbep_residual = polynomial(junction_t(celsius, power_p, rth), table[:, 3], 3)
+    ambient = junction_t(celsius, 0.0, 0.0)
+    power1, power1_residual = polynomial(ambient, power_1, 1)
+    powerp, powerp_residual = polynomial(ambient, power_p, 1)
+
+    # Fit the trim law
+    trim = {}
+    for group in range(TRIM_GROUPS):
+        trim.update(results[f"trim_{group}"])
+    currents = np.array([trim[f"current_{code:02d}"] for code in codes])
+    vbes = np.array([trim[f"vbe_{code:02d}"] for code in codes])
+    for code in codes:
+        check_current(f"trim code {code}", currents[code])
+        check_settled(f"trim code {code}", vbes[code], trim[f"early_{code:02d}"])
+    scales = currents / currents[blocks.TRIM_MID]
+    n = ideality(vbes, currents)
+
+    # Take the OTA figures and the parasitic capacitance
+    ota_gain = results["ota_loop"]["ota_gain"]
+    ota_offset = results["ota_offset"]["ota_offset"]
+    crossover = results["ota_loop"]["crossover"]
+    node = results["vinv_parasitic"]
+    parasitics = (node["node_cap_ptat"] - at_corner["c_ptat"] - at_corner["c_int"],
+                  node["node_cap_vbe"] - at_corner["c_vbe"] - at_corner["c_int"])
+    for value in parasitics:
+        if not 0 < value < 2e-12:
+            raise FitError(f"parasitic capacitance at vinv {value * 1e15:.2f} fF is out of range")
+    capacitors["c_par"] = float(np.mean(parasitics))
+
+    # Integrate the noise over each sampling bandwidth
+    sampled = {}
+    taus = {}
+    for units, key in ((1, 1), (blocks.UNITS_P, "p")):
+        name = f"noise_vbe_{units}"
+        frequency, density = blocks.read_spectrum(os.path.join(folder, name, "spectrum.txt"))
+        taus[key] = results[name]["resistance"] * vbe_load
+        sampled[key] = sampled_noise(frequency, density, taus[key])
+    frequency, density = blocks.read_spectrum(os.path.join(folder, "ota_loop", "spectrum.txt"))
+    taus["ota"] = 1.0 / (2 * math.pi * crossover)
+    ota_power = sampled_noise(frequency, density, taus["ota"])
+    # The spectrum of vg already holds the pole of its own decoupling
+    frequency, density = blocks.read_spectrum(os.path.join(folder, "noise_vbe_1", "vg_spectrum.txt"))
+    reference_power = difference_power(frequency, density, HALF_PERIOD, NOISE_LOW, frequency[-1])
+    cycles = output_noise(capacitors, sampled, ota_power, reference_power, corner_celsius)
+    totals = {bit: sum(parts.values()) for bit, parts in cycles.items()}
+    noise_sigma = math.sqrt(max(totals.values()))
+    quiet = math.sqrt(max(sum(value for part, value in parts.items() if part != "reference")
+                          for parts in cycles.values()))
+
+    values = {"rth": rth, "ideality": n, "ota_gain": ota_gain, "ota_offset": ota_offset,
+              "quant_offset": 0.0, "noise_sigma": noise_sigma}
+    for index in range(4):
+        values[f"vbe1_c{index}"] = vbe1[index]
+        values[f"vbep_c{index}"] = vbep[index]
+    for index in range(2):
+        values[f"power1_c{index}"] = power1[index]
+        values[f"powerp_c{index}"] = powerp[index]
+    for code in codes:
+        values[f"trim_scale_{code:02d}"] = scales[code]
+    values.update(capacitors)
+
+    notes = {
+        "runs": ", ".join(name for name, _ in jobs),
+        "residuals": (f"largest fit residuals: vbe1 {vbe1_residual * 1e6:.2f} uV, vbep "
+                      f"{vbep_residual * 1e6:.2f} uV, power1 {power1_residual * 1e9:.3f} nW, "
+                      f"powerp {powerp_residual * 1e9:.3f} nW"),
+        "rth": (f"npn13G2 rth at QA's own Nx={qa.get('nx', '1')} and selft={qa.get('selft', '1')}. "
+                f"With selft=1 the card gives {rth_selfheating:.5g} K/W"),
+        "cpar": (f"c_par: vinv in an AC run minus C_s and C_int, {parasitics[0] * 1e15:.2f} fF with "
+                 f"C_ptat, {parasitics[1] * 1e15:.2f} fF with C_vbe"),
+        "noise": (f"estimate from .noise: tau {taus[1] * 1e9:.2f} ns and {taus['p'] * 1e9:.2f} ns "
+                  f"at vbe, {taus['ota'] * 1e9:.2f} ns at the OTA. b=0 cycle "
+                  f"{math.sqrt(totals[0]) * 1e6:.1f} uV, b=1 cycle {math.sqrt(totals[1]) * 1e6:.1f} uV"),
+        "quiet": f"without the change of vg it would be {quiet * 1e6:.1f} uV",
+        "parts": ", ".join(f"{part} {math.sqrt(value) * 1e6:.1f} uV" for part, value in cycles[0].items()),
+        "sources": (f"sampled at their nodes: vbe {math.sqrt(sampled[1]) * 1e6:.1f} uV at one unit, "
+                    f"{math.sqrt(sampled['p']) * 1e6:.1f} uV at p units, OTA input "
+                    f"{math.sqrt(ota_power) * 1e6:.1f} uV, vg change over half a period "
+                    f"{math.sqrt(reference_power) * 1e6:.1f} uV"),
+    }
+    path = os.path.join(folder, "model_params.txt")
+    write_parameters(path, corner, values, notes, vdd)
+    progress(f"wrote {path} in {time.monotonic() - started:.0f} s")
+    return path
+
+
+def write_parameters(path, corner, values, notes, vdd):
+    """The parameter file, every key of KEYS in order, each with a short comment where it helps."""
+    missing = [key for key in KEYS if key not in values]
+    extra = [key for key in values if key not in KEYS]
+    if missing or extra:
+        raise FitError(f"parameter keys missing {missing}, unknown {extra}")
+    for key in KEYS:
+        if not math.isfinite(values[key]):
+            raise FitError(f"{key} is not finite")
+    comments = {
+        "vbe1_c0": ("VBE_A at one unit and trim code 32, cubic in t = (Tj - 300.15 K)/100 K, "
+                    f"from {len(TEMPERATURES)} transient operating points, {TEMPERATURES[0]} C to "
+                    f"{TEMPERATURES[-1]} C", notes["residuals"]),
+        "vbep_c0": ("VBE_A at p units, same form",),
+        "power1_c0": ("QA's power at one unit, linear in t of the ambient temperature",),
+        "powerp_c0": ("QA's power at p units",),
+        "rth": (notes["rth"],),
+        "ideality": ("slope of VBE_A against ln I over the 64 trim codes at 27 C",),
+        "trim_scale_00": ("unit current over the current at code 32, at 27 C",),
+        "c_vbe": ("cap_cmim instances of hs_scnet with the kit's area and perimeter terms, at 27 C",),
+        "c_par": (notes["cpar"], "(switch junctions, OTA input gate, estimated wires)"),
+        "ota_gain": ("open-loop DC gain at 10 Hz in the ph2 transfer with C_ptat and the quantizer load",),
+        "ota_offset": ("vint - vg in unity feedback through the reset switch, nominal devices",),
+        "quant_offset": ("nominal devices, so the quantizer has no offset",),
+        "noise_sigma": ("Estimate from .noise runs, not a measured figure. Front end and OTA integrated",
+                        "from 1 kHz up to 1/(4 tau) of their node, the change of vg between the samples over",
+                        "its whole spectrum, plus kT/C of",
+                        "two samples on C_s, referred to vint through the capacitor ratios and added in power.",
+                        notes["sources"], notes["noise"], f"b=0 parts at vint: {notes['parts']}",
+                        notes["quiet"]),
+    }
+    lines = [f"# hatsense model parameters at corner {corner}, {vdd} V",
+             "# Written by model/fit.py from ngspice runs of the block netlists.",
+             f"# Runs: {notes['runs']}", "", f"corner {corner}", ""]
+    for key in KEYS:
+        if key in comments and lines[-1]:
+            lines.append("")
+        lines.extend(f"# {comment}" for comment in comments.get(key, ()))
+        lines.append(f"{key} {values[key]:.10g}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines).rstrip() + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the hatsense model at the corner of $SIGNOFF_HEADER")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    arguments = parser.parse_args()
+    if not arguments.dir:
+        print("fit: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    started = time.monotonic()
+    try:
+        path = parameters(os.environ, arguments.dir, arguments.workers)
+    except (FitError, blocks.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"parameter file {path}")
+    print(f"fit_wall_s = {time.monotonic() - started:.1f}")
+    print(f"fit_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
