@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # hatsense block simulations for the model fit
 
 import ast
@@ -22,8 +21,11 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+# gmin stepping often fails on the bias cores and source stepping then
+# converges, so only a failed source stepping or a transient op fails a run
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|no such vector"
-                      r"|transient op|singular matrix|failed|cannot|not found|syntax", re.I)
+                      r"|transient op|singular matrix|source stepping failed|iteration limit"
+                      r"|cannot|not found|syntax", re.I)
 
 
 class SimulationError(Exception):
@@ -560,11 +562,13 @@ print ota_offset
 """
 
 
-def parasitic_deck(frequency, wire_lines):
+def parasitic_deck(frequency, wire_lines, unit):
     """Capacitance at vinv in each transfer, with vint held at vg and vbe at a fixed level.
 
     A 1 A test current into vinv gives its admittance, and the imaginary
-    part over omega is every capacitance on the node to AC ground.
+    part over omega is every capacitance on the node to AC ground. A lone
+    cap_cmim of width and length unit is measured the same way, to check
+    the capacitance that the fit reads from the kit's files.
     """
     cells = []
     for tag, controls in (("ptat", TRANSFER_PTAT), ("vbe", TRANSFER_VBE)):
@@ -579,6 +583,11 @@ def parasitic_deck(frequency, wire_lines):
 Xptat vdd cell_ptat
 Xvbe vdd cell_vbe
 
+* one capacitor unit alone
+XCREF cref 0 cap_cmim w={unit[0]:.6e} l={unit[1]:.6e} m=1
+Iref 0 cref dc 0 ac 1
+Rref cref 0 1e15
+
 .option rshunt=1e12
 .nodeset v(xptat.xbias.g)={{vdd-0.35}} v(xptat.vbn)=0.3
 .nodeset v(xvbe.xbias.g)={{vdd-0.35}} v(xvbe.vbn)=0.3
@@ -592,9 +601,20 @@ let node_cap_ptat = cap_ptat
 print node_cap_ptat
 let node_cap_vbe = cap_vbe
 print node_cap_vbe
+let unit_cap = imag(1 / v(cref)) / (2 * pi * {frequency})
+print unit_cap
 .endc
 .end
 """
+
+
+def capacitor_unit(netlist_text):
+    """Width and length of hs_scnet's first XCP instance, in metres."""
+    for line in subcircuit(netlist_text, "hs_scnet")[1:]:
+        if line.split()[0].lower().startswith("xcp"):
+            parameters = dict(assignments(line))
+            return number(parameters["w"]), number(parameters["l"])
+    raise ValueError("hs_scnet has no XCP instance")
 
 
 def wire_load(hatsense_text, node):

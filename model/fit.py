@@ -38,6 +38,7 @@ PARASITIC_FREQUENCY = 1e4
 UNIT_CURRENT_RANGE = (0.05e-6, 50e-6)
 RATIO_RANGE = (6.0, 10.0)
 SETTLED_VOLTS = 20e-6
+DC_OFFSET_LIMIT = 20e-3
 
 # End of ph1 to end of ph2 at the macro's 1 MHz clock
 HALF_PERIOD = 0.5e-6
@@ -231,9 +232,10 @@ def parameters(environ, folder, workers=WORKERS):
     jobs.append(("ota_offset", lambda: blocks.run(
         folder, "ota_offset", blocks.ota_offset_deck(), environ, ["ota_offset"], corner_celsius)))
     wire_lines = f"CWV net 0 {vinv_wire:.6e}"
+    unit = blocks.capacitor_unit(netlist)
     jobs.append(("vinv_parasitic", lambda: blocks.run(
-        folder, "vinv_parasitic", blocks.parasitic_deck(PARASITIC_FREQUENCY, wire_lines), environ,
-        ["node_cap_ptat", "node_cap_vbe"], corner_celsius)))
+        folder, "vinv_parasitic", blocks.parasitic_deck(PARASITIC_FREQUENCY, wire_lines, unit), environ,
+        ["node_cap_ptat", "node_cap_vbe", "unit_cap"], corner_celsius)))
 
     progress(f"{len(jobs)} runs, {workers} at a time")
     results = run_jobs(jobs, workers)
@@ -274,10 +276,18 @@ def parameters(environ, folder, workers=WORKERS):
     n = ideality(vbes, currents)
 
     # Take the OTA figures and the parasitic capacitance
+    for name, figure in (("ota_loop", "vint_dc"), ("ota_offset", "ota_offset")):
+        if abs(results[name][figure]) > DC_OFFSET_LIMIT:
+            raise FitError(f"{name}: vint is {results[name][figure] * 1e3:.1f} mV off vg, "
+                           "so the operating point is not the running one")
     ota_gain = results["ota_loop"]["ota_gain"]
     ota_offset = results["ota_offset"]["ota_offset"]
     crossover = results["ota_loop"]["crossover"]
     node = results["vinv_parasitic"]
+    unit_cap = blocks.cmim_capacitance(unit[0], unit[1], coefficients, corner_celsius)
+    if abs(node["unit_cap"] / unit_cap - 1) > 1e-3:
+        raise FitError(f"ngspice gives {node['unit_cap'] * 1e15:.3f} fF for one capacitor unit, "
+                       f"the kit's files {unit_cap * 1e15:.3f} fF")
     parasitics = (node["node_cap_ptat"] - at_corner["c_ptat"] - at_corner["c_int"],
                   node["node_cap_vbe"] - at_corner["c_vbe"] - at_corner["c_int"])
     for value in parasitics:
@@ -290,6 +300,7 @@ def parameters(environ, folder, workers=WORKERS):
     taus = {}
     for units, key in ((1, 1), (blocks.UNITS_P, "p")):
         name = f"noise_vbe_{units}"
+        check_current(name, results[name]["current"] / units)
         frequency, density = blocks.read_spectrum(os.path.join(folder, name, "spectrum.txt"))
         taus[key] = results[name]["resistance"] * vbe_load
         sampled[key] = sampled_noise(frequency, density, taus[key])
@@ -366,10 +377,10 @@ def write_parameters(path, corner, values, notes, vdd):
         "ota_gain": ("open-loop DC gain at 10 Hz in the ph2 transfer with C_ptat and the quantizer load",),
         "ota_offset": ("vint - vg in unity feedback through the reset switch, nominal devices",),
         "quant_offset": ("nominal devices, so the quantizer has no offset",),
-        "noise_sigma": ("Estimate from .noise runs, not a measured figure. Front end and OTA integrated",
-                        "from 1 kHz up to 1/(4 tau) of their node, the change of vg between the samples over",
-                        "its whole spectrum, plus kT/C of",
-                        "two samples on C_s, referred to vint through the capacitor ratios and added in power.",
+        "noise_sigma": ("Estimate from .noise runs, not a measured figure. The front end and the OTA",
+                        "are integrated from 1 kHz up to 1/(4 tau) of their node, the change of vg",
+                        "between the two samples over its whole spectrum. With kT/C of two samples on",
+                        "C_s, each is referred to vint through the capacitor ratios, added in power.",
                         notes["sources"], notes["noise"], f"b=0 parts at vint: {notes['parts']}",
                         notes["quiet"]),
     }

@@ -331,3 +331,17 @@ def test_parameter_file_missing_or_extra_key_fails(tmp_path):
     table["ota_gain"] = float("nan")
     with pytest.raises(fit.FitError):
         fit.write_parameters(str(tmp_path / "c.txt"), "tt", table, notes(), 1.2)
+
+
+def test_gmin_fallback_passes_source_failure_fails():
+    print("gmin stepping that source stepping rescues passes, a failed source stepping fails")
+    rescued = ("Doing analysis at TEMP = 27.000000\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Source stepping completed\nota_offset = 1e-4\n")
+    assert blocks.check_log(rescued, 27.0)["ota_offset"] == pytest.approx(1e-4)
+    with pytest.raises(blocks.SimulationError):
+        blocks.check_log(rescued.replace("Source stepping completed", "source stepping failed"), 27.0)
+
+
+def test_capacitor_unit():
+    print("the unit is the first XCP instance's width and length")
+    assert blocks.capacitor_unit(read("fit_scnet.spice")) == (pytest.approx(5e-6), pytest.approx(5e-6))
