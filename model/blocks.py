@@ -430,9 +430,9 @@ def frontend_noise_deck(units, wire_load, low, high, points, with_vg=False):
     if with_vg:
         reference = (f"noise v(vg) vdd dec {points} {low} {high}\n"
                      "setplot noise3\nwrdata vg_spectrum.txt onoise_spectrum\n")
-    high_sel = "{vdd}"
-    sel = (f"Vsa sa 0 {high_sel if units == UNITS_P else 0}\n"
-           f"Vsb sb 0 {0 if units == UNITS_P else high_sel}")
+    selected = "{vdd}"
+    sel = (f"Vsa sa 0 {selected if units == UNITS_P else 0}\n"
+           f"Vsb sb 0 {0 if units == UNITS_P else selected}")
     return f"""Vdd vdd 0 dc {{vdd}} ac 1
 
 {frontend_cells(trim_ties(TRIM_MID), sel)}

@@ -166,6 +166,11 @@ def run_jobs(jobs, workers):
     return results
 
 
+def frontend_name(celsius):
+    """Run name of one temperature, frontend_m40_00C for -40 C."""
+    return f"frontend_{celsius:+.2f}C".replace("+", "p").replace("-", "m").replace(".", "_")
+
+
 def check_current(name, current):
     if not UNIT_CURRENT_RANGE[0] < current < UNIT_CURRENT_RANGE[1]:
         raise FitError(f"{name}: unit current {current:.4g} A is outside the running range")
@@ -176,9 +181,19 @@ def check_settled(name, final, early):
         raise FitError(f"{name}: vbe moved {1e6 * abs(final - early):.1f} uV in the last us")
 
 
-def parameters(environ, folder, workers=WORKERS):
-    """Fit the model at the corner of environ's header. Returns the path of the parameter file."""
+def parameters(environ, folder, workers=WORKERS, self_heating=False):
+    """Fit the model at the corner of environ's header. Returns the path of the parameter file.
+
+    VBE is always fit against the junction temperature of the simulation,
+    with QA's own rth. QA has selft=0 in the schematic, so that rth is 0. With
+    self_heating the file gets the card's rth at selft=1 instead, and the
+    model adds the self-heating that the simulation left out.
+    """
     started = time.monotonic()
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SPICE_USERINIT_DIR")
+               if not environ.get(key)]
+    if missing:
+        raise FitError(f"the environment sets no {', '.join(missing)}")
     os.makedirs(folder, exist_ok=True)
     with open(environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
@@ -208,7 +223,7 @@ def parameters(environ, folder, workers=WORKERS):
     # Define the runs
     jobs = []
     for celsius in TEMPERATURES:
-        name = f"frontend_{celsius:+.2f}C".replace("+", "p").replace("-", "m").replace(".", "_")
+        name = frontend_name(celsius)
         jobs.append((name, lambda name=name, celsius=celsius: blocks.run(
             folder, name, blocks.temperature_deck(vbe_load), environ,
             ["current_p", "current_1", "vbe_p", "vbe_1", "vbe_p_early", "vbe_1_early"], celsius)))
@@ -243,7 +258,7 @@ def parameters(environ, folder, workers=WORKERS):
     # Fit VBE and power against temperature
     rows = []
     for celsius in TEMPERATURES:
-        name = f"frontend_{celsius:+.2f}C".replace("+", "p").replace("-", "m").replace(".", "_")
+        name = frontend_name(celsius)
         figures = results[name]
         check_current(name, figures["current_1"])
         ratio = figures["current_p"] / figures["current_1"]
@@ -316,8 +331,8 @@ def parameters(environ, folder, workers=WORKERS):
     quiet = math.sqrt(max(sum(value for part, value in parts.items() if part != "reference")
                           for parts in cycles.values()))
 
-    values = {"rth": rth, "ideality": n, "ota_gain": ota_gain, "ota_offset": ota_offset,
-              "quant_offset": 0.0, "noise_sigma": noise_sigma}
+    values = {"rth": rth_selfheating if self_heating else rth, "ideality": n, "ota_gain": ota_gain,
+              "ota_offset": ota_offset, "quant_offset": 0.0, "noise_sigma": noise_sigma}
     for index in range(4):
         values[f"vbe1_c{index}"] = vbe1[index]
         values[f"vbep_c{index}"] = vbep[index]
@@ -333,8 +348,9 @@ def parameters(environ, folder, workers=WORKERS):
         "residuals": (f"largest fit residuals: vbe1 {vbe1_residual * 1e6:.2f} uV, vbep "
                       f"{vbep_residual * 1e6:.2f} uV, power1 {power1_residual * 1e9:.3f} nW, "
                       f"powerp {powerp_residual * 1e9:.3f} nW"),
-        "rth": (f"npn13G2 rth at QA's own Nx={qa.get('nx', '1')} and selft={qa.get('selft', '1')}. "
-                f"With selft=1 the card gives {rth_selfheating:.5g} K/W"),
+        "rth": (f"npn13G2 rth at QA's own Nx={qa.get('nx', '1')} and selft={qa.get('selft', '1')} is "
+                f"{rth:.5g} K/W, at selft=1 {rth_selfheating:.5g} K/W.",
+                f"VBE is fit with the first, the file holds the {'second' if self_heating else 'first'}"),
         "cpar": (f"c_par: vinv in an AC run minus C_s and C_int, {parasitics[0] * 1e15:.2f} fF with "
                  f"C_ptat, {parasitics[1] * 1e15:.2f} fF with C_vbe"),
         "noise": (f"estimate from .noise: tau {taus[1] * 1e9:.2f} ns and {taus['p'] * 1e9:.2f} ns "
@@ -369,7 +385,7 @@ def write_parameters(path, corner, values, notes, vdd):
         "vbep_c0": ("VBE_A at p units, same form",),
         "power1_c0": ("QA's power at one unit, linear in t of the ambient temperature",),
         "powerp_c0": ("QA's power at p units",),
-        "rth": (notes["rth"],),
+        "rth": notes["rth"],
         "ideality": ("slope of VBE_A against ln I over the 64 trim codes at 27 C",),
         "trim_scale_00": ("unit current over the current at code 32, at 27 C",),
         "c_vbe": ("cap_cmim instances of hs_scnet with the kit's area and perimeter terms, at 27 C",),
@@ -401,13 +417,15 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="work folder (default $SIGNOFF_DIR)")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--self-heating", action="store_true",
+                        help="write the card's rth at selft=1, so the model adds QA's self-heating")
     arguments = parser.parse_args()
     if not arguments.dir:
         print("fit: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     started = time.monotonic()
     try:
-        path = parameters(os.environ, arguments.dir, arguments.workers)
+        path = parameters(os.environ, arguments.dir, arguments.workers, arguments.self_heating)
     except (FitError, blocks.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

@@ -302,8 +302,9 @@ def values():
 
 
 def notes():
-    return {key: "x" for key in ("runs", "residuals", "rth", "cpar", "noise", "parts", "sources",
-                                 "quiet")}
+    table = {key: "x" for key in ("runs", "residuals", "cpar", "noise", "parts", "sources", "quiet")}
+    table["rth"] = ("x", "y")
+    return table
 
 
 def test_parameter_file_has_every_key_once(tmp_path):
