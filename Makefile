@@ -10,7 +10,7 @@ LAYOUTS := hs_quant hs_ota
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 LVS_NETLISTS := build/lvs/hs_quant.spice
 
-.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks clean
+.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks logic flow clean
 
 all: netlists layout
 
@@ -109,6 +109,15 @@ model_checks: netlists layout
 	    signoff sim sweeps/model.toml $$0 --corner $$1 --out build/model_checks/$$0.$$1 \
 	        >build/model_checks/$$0.$$1.out 2>&1; echo $$? >build/model_checks/$$0.$$1.rc' \
 	    <build/model_checks/runs
+	python3 model/checks.py collect --dir build/model_checks --rst doc/model_checks_figures.rst
+
+# Run hs_decim's testbench around the model in Icarus
+logic:
+	python3 benches/logic_bench.py
+
+# Take hs_decim through the stock flow into build/logic_flow
+flow:
+	python3 benches/logic_flow.py
 
 # Check LU.b and the wide-metal spacing rules on every drawn cell
 rules:

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 # Parameter file of the model, from the project's root
-PARAMS = "tests/cases/model_params_example.txt"
+PARAMS = "model/typical_params.txt"
 SEED = 1
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -59,7 +59,10 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         record_job = pool.submit(transistor_record, folder)
         try:
-            parameters_path = fit.parameters(os.environ, os.path.join(folder, "fit"))
+            # The schematic runs npn13G2 with selft=0, because self-heating stalls
+            # the transient at zero current, so the model adds the card's own rth
+            parameters_path = fit.parameters(os.environ, os.path.join(folder, "fit"),
+                                             self_heating=True)
             parameters = evaluate.read_params(parameters_path)
             model = evaluate.record(parameters_path, celsius, os.path.join(folder, "record"))
             figures = evaluate.judge(parameters_path, transfer, os.path.join(folder, "judge"))

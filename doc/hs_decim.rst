@@ -120,7 +120,9 @@ Results
 
 Figures from `signoff sim` of logic_bench and logic_flow at tt, outside CI,
 on the RTL of this page. logic_bench simulates the RTL around the model with
-tests/cases/model_params_example.txt. logic_flow times the routed layout with
+the typical corner's fitted parameters (model/typical_params.txt, written by
+make transfer). The first runs used a hand-made parameter file of the
+model's tests and gave the same figures. logic_flow times the routed layout with
 the parasitics that the flow extracts.
 
 .. list-table::

@@ -134,11 +134,13 @@ def output_noise(capacitors, frontend, ota, reference, celsius):
                                 (1, capacitors["c_vbe"], frontend[1])):
         gain = c_s / c_int
         # C_s is sampled twice a cycle, at the end of ph1 and of ph2, and the
-        # change of vg between the two moves every plate on vinv
+        # change of vg between the two lands on C_int through C_s. vinv follows
+        # vg in both phases, so the charge of c_par sums to its end value over a
+        # conversion and adds nothing a cycle.
         cycles[bit] = {"frontend": gain ** 2 * vbe_power,
                        "switches": 2 * kt / c_s * gain ** 2,
                        "ota": ota * ((c_int + c_s + par) / c_int) ** 2,
-                       "reference": reference * ((c_s + par) / c_int) ** 2}
+                       "reference": reference * gain ** 2}
     return cycles
 
 

@@ -210,7 +210,8 @@ def test_output_noise_referral():
     assert cycles[0]["frontend"] == pytest.approx(4e-8 * 1.25 ** 2)
     assert cycles[1]["frontend"] == pytest.approx(1e-8 / 36)
     assert cycles[0]["ota"] == pytest.approx(1e-8 * (1.4 / 0.6) ** 2)
-    assert cycles[0]["reference"] == pytest.approx(2e-8 * (0.8 / 0.6) ** 2)
+    assert cycles[0]["reference"] == pytest.approx(2e-8 * 1.25 ** 2)
+    assert cycles[1]["reference"] == pytest.approx(2e-8 / 36)
 
 
 # Simulation output
