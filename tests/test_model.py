@@ -33,18 +33,7 @@ def variant(folder, name, **changes):
 
 def expected_mu(params, temperature, trim=32):
     """Density of an ideal modulator from the parameter file, with self-heating."""
-    p = evaluate.read_params(params)
-    kelvin = temperature + 273.15
-    t_ambient = (kelvin - 300.15) / 100
-
-    def vbe(prefix, power_prefix):
-        tj = kelvin + p["rth"] * (p[f"{power_prefix}_c0"] + p[f"{power_prefix}_c1"] * t_ambient)
-        t = (tj - 300.15) / 100
-        cubic = sum(p[f"{prefix}_c{i}"] * t ** i for i in range(4))
-        return cubic + p["ideality"] * BOLTZMANN_OVER_CHARGE * tj * math.log(p[f"trim_scale_{trim:02d}"])
-
-    vbe_1 = vbe("vbe1", "power1")
-    delta = vbe("vbep", "powerp") - vbe_1
+    p, vbe_1, delta = operating_point(params, temperature, trim)
     alpha = p["c_ptat"] / p["c_vbe"]
     return alpha * delta / (vbe_1 + alpha * delta)
 
