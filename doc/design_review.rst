@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below gives the failing case, its
 severity, the fix that went into the design, and the test or run that covers
-it with its present result. A second review of the plan added S1 to S3, and
+it with its present result. A second review of the plan added S1 to S3, a
+review of the model's plan added M1 to M5, and
 a review of the first landing, made by running CI on a clean clone and by
 reading its netlists and mod_run waveforms at tt and fast_hot, added V1 to
 V5. Results name the run that made them and say whether they come from the
@@ -70,13 +71,20 @@ schematic or the extracted layout.
      - The first conversion after power-up runs before the bias has started.
      - medium
      - hs_decim waits 64 cycles after rst_n before its first conversion.
-     - Not built yet (hs_decim). Listed in signoff/pending.
+     - logic_bench checks that rst_int first rises at exactly the 65th rising
+       edge after rst_n is released, with conv high and with conv low at
+       first: 0 failures (logic_bench row, sign-off run of .ci/run on a clean clone of commit 98ca2ae). No power-up run of the
+       macro together with hs_decim was made. Every mod_run record starts
+       from a supply ramp with only four cycles before its conversion, and
+       its count agrees with 200 mu within 0.54 at every corner.
    * - R7
      - done pulsing only on a changed code would stall a foldback controller
        at a steady temperature.
      - medium
      - done pulses at the end of every conversion.
-     - Not built yet (hs_decim). Listed in signoff/pending.
+     - logic_bench runs two back-to-back coarse conversions with the same
+       code and checks done exactly 512 cycles apart: 0 failures
+       (sign-off run of .ci/run on a clean clone of commit 98ca2ae).
    * - R8
      - A trim of 0.70 to 1.33 clips against the kit's spread of IC and rppd.
      - medium
@@ -86,13 +94,22 @@ schematic or the extracted layout.
        to 2.9 %, worst code 0.72 % off its target. make crossings ran every
        block bench at the crossed pairs (hbt wcs with res bcs, hbt bcs with
        res wcs, 1.08 V, -40 C and 125 C, schematic), and signoff marked every
-       row met there (doc/crossings.rst). The model's trim search at the
-       crossed corners is not built yet.
+       row met there (doc/crossings.rst). make model_checks (model, block
+       fits at each corner, hs_ota and hs_quant extracted) trimmed the crossed
+       pairs at 1.08 V to codes 21 (hbt wcs with res bcs) and 45 (hbt bcs with
+       res wcs), and with 3-sigma ratio and bias errors to codes 6 to 63.
+       The trim never clipped, but hbt bcs with res wcs, ratio +3 sigma and
+       bias -3 sigma needs code 63, the last one. Largest fine error after
+       trim 1.58 C (doc/model_checks.rst).
    * - R9
      - alpha and the error budget were off, alpha is near 7.5.
      - medium
      - C_ptat is 15 units and C_vbe 2, so alpha is 7.5.
-     - The model's fine_error_c, not built yet. mod_sweep (row
+     - The model's fine_error_c (row fine_error): 0.83 C, 0.54 C and 0.65 C at tt, slow_cold
+       and fast_hot (sign-off run of .ci/run on a clean clone of commit 98ca2ae). With the 1:p ratio at +-3 sigma (0.37 % sigma)
+       and alpha at +-3 sigma (0.13 % sigma, the budget of the architecture,
+       not a simulated figure) make model_checks gave at most 1.40 C
+       (doc/model_checks.rst). mod_sweep (row
        modulator_monotonic) in the sign-off run of .ci/run on a clean clone of commit 99383be: 18, 21, 24, 28 and 31 of 60 at
        -40, 0, 40, 85 and 125 C, smallest rise 3 counts.
    * - R10
@@ -107,22 +124,28 @@ schematic or the extracted layout.
        with chop never flipped, so the code reads about 19 C low.
      - high
      - hs_decim samples range at cycle 0 only and holds it until done.
-     - Not built yet (hs_decim). The rule and the logic_bench cases (range
-       changed before and after N/2) are listed in signoff/pending.
+     - logic_bench changes range before and after N/2 of a conversion and
+       checks the length and code scaling of that conversion and of the next:
+       0 failures (sign-off run of .ci/run on a clean clone of commit 98ca2ae).
    * - S2
      - The OTA offset leaves a second-order error after chopping that the
        trim removes only at 27 C, about 1.4 C for 8 mV.
      - medium
      - A project row bounds the OTA offset at 3 mV, 3 sigma.
-     - ota_offset (row ota_offset, 30 samples at tt): 1.60 mV at 3 sigma (0.57 mV sigma) on the extracted hs_ota in signoff sim, within the bound after the third attempt of doc/failures/hs_ota_offset_row.rst (1.77 mV on the schematic). The
-       model run with that offset in both signs is not built yet.
+     - ota_offset (row ota_offset, 30 samples at tt): 1.60 mV at 3 sigma (0.57 mV sigma) on the extracted hs_ota in signoff sim, within the bound after the third attempt of doc/failures/hs_ota_offset_row.rst (1.77 mV on the schematic).
+       make model_checks ran the model with the OTA offset at +3 mV and
+       -3 mV: fine error after trim 1.02 C at tt and 0.46 C at slow_cold in
+       both signs, 0.46 C and 0.65 C at fast_hot (doc/model_checks.rst).
    * - S3
      - Process spread alone uses the whole 0.62 to 1.60 trim, leaving nothing
        for mismatch at the crossed corners.
      - medium
      - Trim steps of 2.5 %, scale 1.025^(code-32) from 0.454 to 2.14.
-     - Trim sweep of hs_frontend at tt. As R8. The model's trim at the
-       crossed corners with 3-sigma ratio and bias errors is not built yet.
+     - Trim sweep of hs_frontend at tt. The model's trim at the crossed
+       corners with 3-sigma ratio and bias errors is in R8. The bias error is
+       the 9.33 % sigma of the unit current in 30 fixed-seed samples of
+       frontend_ratio at tt, 1.08 V, -40 C (signoff sim, schematic), which is
+       far above the architecture's estimate and uses most of the range.
    * - V1
      - The macro's transient stopped on "timestep too small" (mod_run at tt
        after 107 cycles, at fast_hot after 39, mod_sweep at -40 C after 33).
@@ -181,6 +204,52 @@ schematic or the extracted layout.
        count_error 0.20), but took 18.6 minutes on a clean clone of commit
        1ae16a1, netlisting and drawing included, against 10. Listed in
        signoff/pending.
+   * - M1
+     - The trim step was a third too small, so a slow part was overcorrected.
+     - high
+     - The step is measured on the typical corner's model from the 27 C
+       readings at codes 32 and 33, and the datasheet gives it.
+     - make transfer: -0.187 C a code (model). The model bench trims each
+       corner with it. make model_checks trimmed parts up to 5.8 C
+       off at 27 C (codes 6 to 63) to a fine error of at most 1.58 C.
+   * - M2
+     - Trimming to exactly 27.0 C undoes the straight-line fit.
+     - medium
+     - The trim target is the typical part's reading at 27 C, 26.85 C (the
+       fit's residual there is -0.21 C), printed in the datasheet.
+     - Not met as written. At tt the trim conversion read one count below
+       the target, so the trim moved one code, and the fine error after
+       trim is 0.83 C against 0.48 C before (model bench at tt in the sign-off
+       run of .ci/run on a clean clone of commit 98ca2ae). Both are
+       within the 2.5 C of the specification. The trim can only resolve one
+       count of one fine conversion, which is as large as a code. Listed in
+       signoff/pending.
+   * - M3
+     - The 3-count agreement cannot vouch for a model that must be right to
+       a fraction of a degree, and the plan left out the attenuation of each
+       charge by the OTA's finite gain.
+     - medium
+     - The model keeps the attenuation h_s and uses only the transferring
+       capacitor in the leak. The model bench prints the residue-corrected
+       agreement beside the locked one.
+     - agreement_counts 0, 0 and 1 and agreement_corrected_counts 0.19, 0.44 and 0.25 at
+       tt, slow_cold and fast_hot (sign-off run of .ci/run on a clean clone of commit 98ca2ae). The residue-corrected difference
+       is the model's own error over 200 cycles.
+   * - M4
+     - CI fits 30 minutes only at about 3 s a cycle.
+     - medium
+     - As V3.
+     - Not met. See V3 and V4. .ci/run took 85 minutes on a clean clone of
+       commit 98ca2ae with every run complete, 44 of them in the planted
+       faults. Listed in signoff/pending.
+   * - M5
+     - The resolution figure would print 0 for most temperatures, whatever
+       the noise.
+     - low
+     - resolution_c = sqrt(q^2 + sigma^2), both printed.
+     - q 0.054 C and sigma 0.094 C, 0.092 C and 0.088 C at tt, slow_cold and fast_hot
+       (sign-off run of .ci/run on a clean clone of commit 98ca2ae). test_judge_noise_doubled (tests/test_evaluate.py) doubles
+       noise_sigma and sees sigma grow about two times.
    * - V5
      - The leaf schematics were device lists on a grid with every pin on a
        label, so the input pair, tail and latch of hs_quant could not be told

@@ -45,7 +45,7 @@ specification's 2.5 C. The bias error uses most of the trim range: hbtb_resw
 with the ratio at +3 sigma and the bias at -3 sigma needs code 63, the last
 code, and a part only a little further off would clip. The coarse error is
 1.60 C in every run but one (2.09 C), because a coarse count is 1.5 C. Figures are from
-the model, in the runs of `make model_checks` on the commit that added this
-page.
+the model, in one run of `make model_checks` on the circuits and model of
+commit 98ca2ae.
 
 .. include:: model_checks_figures.rst

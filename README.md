@@ -30,9 +30,12 @@ transistor level in ngspice at tt, slow_cold and fast_hot and tracks
 temperature from -40 C to 125 C. hs_quant and hs_ota are drawn by short
 Magic scripts (layout/), pass DRC and LVS in their own configurations, and
 are simulated as extracted netlists in every row of the macro. The
-decimation logic (hs_decim), the real-number model and the datasheet are not
-built yet. signoff/pending lists every row and part that is not met or not
-built, with its reason, and CI prints it.
+decimation logic hs_decim (rtl/) counts the bitstream over 512 or 4096
+cycles and goes through the kit's stock OpenROAD flow. A real-number
+SystemVerilog model of the macro (model/) takes its parameters from block
+simulations at each corner and carries the fine and coarse error rows. The
+datasheet is doc/datasheet.md. Every locked row is met, and signoff/pending
+lists the project's own items that are not, with their reasons. CI prints it.
 
 Whole-circuit transients on this kit stop now and then on "timestep too
 small" when Newton diverges in a MOS model that has no voltage limiting. The
@@ -41,14 +44,32 @@ from the node voltages that the part before saved, and run a part that stops
 again on a finer time grid (benches/macro.py, and the note on whole-circuit
 transients in doc/failures/).
 
+## Model and logic
+
+The model bench (benches/model.py) runs at each corner. It simulates
+hs_frontend with hs_bias at ten temperatures and at all 64 trim codes,
+hs_ota in its integrator configuration, and .noise of the front end, the OTA
+and the vg reference, and reads the capacitors of hs_scnet from the netlist
+(model/fit.py, model/blocks.py). The fitted parameter file drives the model
+(model/hatsense_model.sv), which runs with hs_decim in Icarus
+(model/model_tb.sv, model/evaluate.py). The bench trims the model at 27 C with
+the datasheet's procedure, sweeps it from -40 C to 125 C in steps of 5 C on
+both ranges, measures its resolution with 30 seeded conversions, and
+compares it with its own 200-cycle transistor record of the macro. A and B,
+the trim target and the trim step are fixed for every part. They come from
+the typical corner's model by `make transfer`, which writes the generated
+files model/transfer.json and model/typical_params.txt. The schematic runs
+npn13G2 without self-heating, because self-heating stalls the transient at
+zero current, so the model adds it from the kit's thermal resistance.
+
 ## Results
 
-Figures from the sign-off runs of `.ci/run` on clean clones of commits 99383be
-and 8c10696, which gave the same figures (the circuits have not changed
-since). hs_quant and hs_ota are simulated as
-their extracted layouts and the other leaves as schematics, so signoff marks
-the rows "met on the schematic". Mismatch rows use 30 fixed-seed samples at
-tt. A dash means the corner is not one of the row's.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit
+98ca2ae. hs_quant and hs_ota are simulated as their extracted layouts and
+the other leaves as schematics, so signoff marks the rows "met on the
+schematic". Mismatch rows use 30 fixed-seed samples at tt. The model rows
+come from the real-number model with parameters fitted at each corner. A
+dash means the corner is not one of the row's.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 | --- | --- | --- | --- | --- | --- |
@@ -63,20 +84,42 @@ tt. A dash means the corner is not one of the row's.
 | supply_current, uA at 1.2 V, 27 C | at most 40 | 38.98 | - | - | met |
 | modulator_count, counts | at most 3 | 0.20 | 0.54 | 0.39 | met |
 | modulator_monotonic, counts | at least 1 | 3 | - | - | met |
-| ota_offset (the project's own), mV at 3 sigma | at most 3 | 1.60 | - | - | met, extracted (the negative side is -1.84) |
+| model_agreement, counts over 200 cycles | at most 3 | 0 | 0 | 1 | met, model against transistors |
+| fine_error, C after trim, 4096 cycles | at most 2.5 | 0.83 | 0.54 | 0.65 | met, model, and the C_ptat fault is caught |
+| fine_error_stretch, C | at most 1.5 | 0.83 | 0.54 | 0.65 | met, model |
+| fine_resolution, C rms | at most 0.2 | 0.108 | 0.107 | 0.104 | met, model, noise estimated from .noise |
+| coarse_error, C after trim, 512 cycles | at most 5 | 1.60 | 1.60 | 1.60 | met, model |
+| coarse_cycles, cycles | at most 512 | 512 | 512 | 512 | met, counted on hs_decim in Icarus |
+| logic_bench, failed checks | 0 | 0 | - | - | met, and the late coarse end fault is caught |
+| logic_reset, unknown outputs | 0 | 0 | - | - | met |
+| logic_setup_slack and logic_hold_slack, ns | at least 0 | 299.0 setup, 0.128 hold | - | - | met, routed, slow and fast Liberty with a 5 % derate |
+| logic_derate, % | at least 5 | 5 | - | - | met |
+| logic_route, violations | 0 | 0 | - | - | met, router and the kit's DRC deck without its density rules |
+| ota_offset (the project's own), mV at 3 sigma | at most 3 | 1.60 | - | - | met, extracted |
 | ctrl_selects (the project's own), wrong select values | 0 | 0 | 0 | 0 | met |
 | ctrl_steering (the project's own), extra select changes | 0 | 0 | 0 | 0 | met |
 | quantizer_decision_drawn (signoff/hs_quant.toml) | 0 | 0 | 0 | 0 | met, extracted, with DRC clean, LVS matched and the merged-well fault caught |
 | ota_phase_margin_drawn (signoff/hs_ota.toml), degrees | at least 55 | 58.5 | 60.4 | 56.3 | met, extracted, with DRC clean and LVS matched |
-| model, fine, coarse and logic rows | | | | | pending: not built yet |
+
+The model bench's own 200-cycle transistor records counted 77, 60 and 103
+ones at tt, slow_cold and fast_hot, and the model 77, 60 and 102. The
+residue-corrected counts, which resolve about 0.01 count, differ by 0.19,
+0.44 and 0.25 counts, which is the model's own error over the record. The
+one-point trim moved the code to 31, 29 and 32. The resolution is the
+quantization floor of 0.054 C and the noise of 30 seeded conversions at
+27 C, 0.094 C, 0.092 C and 0.088 C. A and B, the trim target and the trim
+step are 767.90 C, -267.86 C, 26.85 C and -0.187 C a code, from the typical
+corner's model (make transfer). hs_decim routes to 319 cells, and the flow
+estimates its supply at 3.4 uA at 1.2 V, quoted apart from the macro.
 
 The 200-cycle mod_run counts 77 ones at tt, 60 at slow_cold and 103 at
 fast_hot, against 200 times mu = 0.3840, 0.2973 and 0.5131 from the same
-runs' VBE (665.2, 753.0 and 531.6 mV) and delta-VBE (55.29, 42.47 and
-74.69 mV). mod_sweep counts 18, 21, 24, 28 and 31 of 60 at -40, 0, 40, 85 and
-125 C. Outside CI, `make crossings` met every row at nine crossed corners
-(doc/crossings.rst), and `make settings` found the same 30 bits as a
-reltol 1e-4, 0.5 ns reference (doc/timing.rst).
+runs' VBE and delta-VBE. mod_sweep counts 18, 21, 24, 28 and 31 of 60 at
+-40, 0, 40, 85 and 125 C. Outside CI, `make crossings` met every
+row at nine crossed corners (doc/crossings.rst), `make settings` found the
+same 30 bits as a reltol 1e-4, 0.5 ns reference (doc/timing.rst), and `make
+model_checks` kept the fine error within 1.58 C with OTA offsets of 3 mV,
+3-sigma mismatch and the crossed corners (doc/model_checks.rst).
 
 ## Commands
 
@@ -93,12 +136,22 @@ of the checkout:
 | `make crossings` | runs each block bench at nine crossing corners outside CI (doc/crossings.rst) |
 | `make settings` | compares the first 30 cycles at tt with a tight-tolerance reference (doc/timing.rst) |
 | `make figures` | redraws the schematic and layout pictures in doc/ |
+| `make transfer` | fits A, B, the trim target and the trim step on the typical corner's model and writes model/transfer.json and model/typical_params.txt |
+| `make model_checks` | runs the model with OTA offsets and 3-sigma mismatch, and trims it at the crossed corners, outside CI (doc/model_checks.rst) |
+| `make logic` | runs hs_decim's self-checking testbench around the model in Icarus |
+| `make flow` | takes hs_decim through the kit's stock OpenROAD flow into build/logic_flow |
+| `python3 doc/plots.py --run DIR` | draws the datasheet's plots from a sign-off run folder (DIR is build/signoff/hatsense after `make signoff`) |
 
-`.ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest, klayout),
-runs `make test`, `make layout` and `make rules`, then `signoff run` on every
-configuration in signoff/ side by side, and prints signoff/pending. On 8 cores the whole of .ci/run took 33 minutes on a clean
-clone of commit 8c10696, most of it in the three mod_run corners, which share
-the cores with the other benches.
+`.ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest, klayout,
+matplotlib), checks for ngspice, xschem, magic, iverilog, yosys, openroad and
+signoff, runs `make test`, `make layout` and `make rules`, then `signoff run`
+on every configuration in signoff/ side by side, and prints signoff/pending.
+On 8 cores the whole of .ci/run took 85 minutes on a clean clone of commit
+98ca2ae, against the 30 minutes it aims at. The rows took 40 minutes and the
+planted faults 44 more, most of it in the 200-cycle transistor records of
+mod_run and of the model bench at each corner, and in the C_ptat fault, which
+runs the model bench again at each corner. Every configuration ended in
+SIGNOFF PASS.
 
 ## Sign-off
 
@@ -121,10 +174,13 @@ listed in signoff/pending.
 | --- | --- |
 | xschem/ | leaf schematics, one cell a file |
 | spice/ | hand-written SPICE of hs_ctrl and of the macro hatsense |
+| rtl/ | hs_decim and its self-checking testbench |
+| model/ | the real-number model, its testbench, the block fits and the evaluation, with the generated transfer constants |
+| flow/ | the OpenROAD flow configuration and constraints of hs_decim |
 | layout/ | Magic scripts of hs_quant and hs_ota, the EXTBlock fix-up and the own rule check |
 | benches/ | one ngspice deck or script a bench, the whole-macro runner and the bitstream counter |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners and the collector of their tables |
-| sweeps/ | the settings comparison, outside CI |
+| sweeps/ | the settings comparison and the model's runs, outside CI |
 | tests/ | pytest for the project's scripts, the planted faults, test cases |
-| doc/ | design review table, timing, crossings, layout notes, pictures, notes on design failures |
+| doc/ | datasheet, design review table, timing, crossings, model runs, layout notes, pictures, notes on design failures |
