@@ -17,7 +17,8 @@ follows vg in both phases, so the charge of the parasitic capacitance sums
 to its value at the end of a conversion and adds nothing a cycle. The front
 end, the OTA and kT/C of the sampling capacitors add 0.37 mV. Over a fine
 conversion the vg term amounts to about half a count, and the resolution is
-0.11 C rms at tt against the specification's 0.2 C (model).
+0.108 C rms at tt against the specification's 0.2 C (model, sign-off run of
+.ci/run on a clean clone of commit 98ca2ae).
 
 The fit keeps the term in noise_sigma and prints the figure without it in
 the parameter file. A low-pass on the gate of the vg follower MN6 or a

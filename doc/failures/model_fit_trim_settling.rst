@@ -2,7 +2,7 @@ Model fit trim runs read VBE before it settled
 ==============================================
 
 The first trim sweep of model/fit.py read QA at 5.9 us after a 1 us supply
-ramp. At tt and code 32, VBE_A still moved 0.48 mV between 4.9 us and 5.9 us,
+ramp. In its development runs at tt (schematic), at code 32, VBE_A still moved 0.48 mV between 4.9 us and 5.9 us,
 because vbe only starts to rise about 3 us into the run, once the bias and
 the front-end mirrors have started. That is most of a trim step (0.64 mV).
 
