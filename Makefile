@@ -67,9 +67,10 @@ figures: netlists layout
 test: netlists layout
 	python3 -m pytest -q tests
 
-# Run one 200-cycle conversion at typical, prints count and mu
+# Run one 200-cycle conversion at typical with its progress, prints the
+# count, mu and the reading in degrees
 conversion: netlists layout
-	signoff sim signoff/hatsense.toml mod_run --corner tt
+	python3 benches/conversion.py
 
 signoff: netlists layout
 	signoff run signoff/hatsense.toml

@@ -3,7 +3,9 @@
 * supply ramp, so that the bias starts as it does at power-up
 Vdd vdd 0 pwl(0 0 1u {vdd})
 
-* bias and front end
+* bias and front end. A configuration that lists hs_frontend alone supplies
+* only its netlist, and one that lists hs_bias replaces this copy.
+.include $ROOT/build/hs_bias.spice
 XB vdd 0 vg vq vbp vbn hs_bias
 X1 vdd 0 vbn t5 t4 t3 t2 t1 t0 sel_a sel_b vbe hs_frontend
 

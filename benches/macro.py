@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -169,6 +170,16 @@ def write_part(folder, tag, index, start, stop, settings, attempt, state, enviro
     return deck
 
 
+def progress_line(tag, index, parts, stop, total, seconds):
+    """Cycles done of a run, seconds a cycle and minutes left, after one part."""
+    done = min(max((stop - drive.FIRST_EDGE) / drive.PERIOD, 0.0), total)
+    text = f"macro: {tag} part {index} of {parts - 1} done, {stop * 1e6:.2f} us, {done:.0f} of {total} cycles"
+    if done >= 1:
+        per_cycle = seconds / done
+        text += f", {per_cycle:.1f} s a cycle, {per_cycle * (total - done) / 60:.1f} min left"
+    return text
+
+
 def load_record(path):
     """Header and rows of a wrdata file."""
     with open(path) as handle:
@@ -190,7 +201,9 @@ def run(folder, tag, settings, environ=None):
     state = None
     header = None
     pieces = []
-    for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
+    started = time.monotonic()
+    bounds = part_bounds(total, settings.get("part_cycles", PART_CYCLES))
+    for index, (start, stop) in enumerate(bounds):
         stops = []
         for attempt in range(len(settings.get("tries", TRIES))):
             deck = write_part(folder, tag, index, start, stop, settings, attempt, state, environ,
@@ -209,7 +222,8 @@ def run(folder, tag, settings, environ=None):
                   file=sys.stderr)
         else:
             raise RunError(f"{tag} part {index} failed in every try")
-        print(f"macro: {tag} part {index} done, {stop * 1e6:.2f} us", file=sys.stderr)
+        print(progress_line(tag, index, len(bounds), stop, total, time.monotonic() - started),
+              file=sys.stderr, flush=True)
         header, rows = load_record(os.path.join(folder, f"{tag}_{index}.txt"))
         rows[:, 0] += start
         pieces.append(rows if index == 0 else rows[1:])

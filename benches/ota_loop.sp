@@ -40,12 +40,13 @@ XLB dn qa d VDD VSS sg13g2_nor2_1
 Lservo vint net 1e12
 .ends loop_cell
 
-* Blocks around the OTA. A configuration that lists hs_ota alone supplies
+* Blocks of the loop. A configuration that lists one of them alone supplies
 * only its netlist, and one that lists these blocks replaces the copies.
 .include $ROOT/build/hs_bias.spice
 .include $ROOT/build/hs_frontend.spice
 .include $ROOT/build/hs_scnet.spice
 .include $ROOT/build/hs_quant.spice
+.include $ROOT/build/hs_ota.spice
 
 Vdd VDD 0 {vdd}
 

@@ -8,6 +8,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,14 @@ SWEEP_C = [float(t) for t in range(-40, 130, 5)]
 TRIM_NOMINAL = 32
 TRIM_TEMPERATURE_C = 27.0
 RESOLUTION_SEEDS = range(1, 31)
+# Trim procedure of the datasheet: the mean of four fine conversions at 27 C,
+# with the die within 0.1 C of 27 C, repeated for 30 noise seeds
+TRIM_CONVERSIONS = 4
+TRIM_SEEDS = range(1, 31)
+DIE_ERROR_C = 0.1
+FINE_STEP_C = 1.0
+COARSE_STEP_C = 0.25
+WORKERS = 3
 FINE, COARSE = 1, 0
 FULL_SCALE = 4096
 
@@ -256,84 +265,143 @@ def load_transfer(transfer):
 
 
 def one_point_trim(transfer, code):
-    """Trim code after one conversion at code 32 that gave this code."""
+    """Trim code after conversions at code 32 whose mean code is code."""
     move = round((transfer["target_c"] - reading(transfer, code)) / transfer["trim_step_c"])
     wanted = TRIM_NOMINAL + move
     trimmed = min(max(wanted, 0), 63)
     return trimmed, trimmed != wanted
 
 
-def judge(params, transfer, folder):
-    """Trim as a user does, then the errors, resolution and coarse cycles."""
+def grid(start, stop, step):
+    """Temperatures from start to stop in steps of step, both ends included."""
+    count = int(round((stop - start) / step))
+    if count < 1 or abs(start + count * step - stop) > 1e-9:
+        raise ModelError(f"{start} C to {stop} C is no whole number of {step} C steps")
+    return [round(start + index * step, 6) for index in range(count + 1)]
+
+
+def trim_codes(params, transfer, folder, seeds, die_error, workers=WORKERS):
+    """Trim code of each seed and die-temperature error, from the mean of TRIM_CONVERSIONS.
+
+    The die sits die_error away from 27 C in either direction while the part
+    is trimmed as if it were at 27 C.
+    """
+    chosen = []
+    dies = [TRIM_TEMPERATURE_C + die_error, TRIM_TEMPERATURE_C - die_error]
+    compile_testbench(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = list(pool.map(lambda seed: run_conversions(params, folder, dies, count=TRIM_CONVERSIONS,
+                                                          seed=seed), seeds))
+    for seed, conversions in zip(seeds, runs):
+        for index, die in enumerate(dies):
+            codes = [c["code"] for c in conversions[index * TRIM_CONVERSIONS:(index + 1) * TRIM_CONVERSIONS]]
+            mean = float(np.mean(codes))
+            code, clipped = one_point_trim(transfer, mean)
+            chosen.append({"seed": seed, "die_c": die, "mean_code": mean, "trim_code": code,
+                           "clipped": clipped, "reading_c": reading(transfer, mean)})
+    return chosen
+
+
+def judge(params, transfer, folder, seeds=TRIM_SEEDS, die_error=DIE_ERROR_C,
+          fine_step=FINE_STEP_C, coarse_step=COARSE_STEP_C, workers=WORKERS):
+    """Trim as a user does with each seed, then the errors, resolution and coarse cycles."""
     transfer = load_transfer(transfer)
     folder = Path(folder)
     corner = read_params(params)["corner"]
+    fine_grid = grid(SWEEP_C[0], SWEEP_C[-1], fine_step)
+    coarse_grid = grid(SWEEP_C[0], SWEEP_C[-1], coarse_step)
 
-    # Trim with one noisy fine conversion at 27 C
-    progress("trim conversion at 27 C, code 32")
-    trim_conversion = run_conversions(params, folder, [TRIM_TEMPERATURE_C])[0]
-    trim_code, clipped = one_point_trim(transfer, trim_conversion["code"])
+    # Trim with the mean of four fine conversions, for every seed and die error
+    progress(f"trim at 27 C +-{die_error:g} C, seeds {seeds[0]} to {seeds[-1]}, "
+             f"{TRIM_CONVERSIONS} conversions each")
+    trims = trim_codes(params, transfer, folder, seeds, die_error, workers)
+    codes = sorted({t["trim_code"] for t in trims})
 
-    # Sweep fine and coarse at the trimmed code, fine untrimmed
-    progress(f"fine sweep at code {trim_code}")
-    fine = run_conversions(params, folder, SWEEP_C, trim=trim_code)
-    progress(f"coarse sweep at code {trim_code}")
-    coarse = run_conversions(params, folder, SWEEP_C, trim=trim_code, fine=False)
-    progress(f"fine sweep at code {TRIM_NOMINAL}, untrimmed")
-    untrimmed = run_conversions(params, folder, SWEEP_C)
-    fine_readings = [reading(transfer, c["code"]) for c in fine]
-    coarse_readings = [reading(transfer, c["code"]) for c in coarse]
+    # Sweep fine and coarse at every code that a trim chose, and fine untrimmed
+    progress(f"fine and coarse sweeps at codes {', '.join(map(str, codes))}, "
+             f"{len(fine_grid)} and {len(coarse_grid)} temperatures, and fine at code {TRIM_NOMINAL}")
+    sweeps = [("fine", code) for code in codes] + [("coarse", code) for code in codes] \
+        + [("untrimmed", TRIM_NOMINAL)]
+
+    def sweep(item):
+        kind, code = item
+        temperatures = coarse_grid if kind == "coarse" else fine_grid
+        return run_conversions(params, folder, temperatures, trim=code, fine=kind != "coarse")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(sweeps, pool.map(sweep, sweeps)))
+    fine = {code: results[("fine", code)] for code in codes}
+    coarse = {code: results[("coarse", code)] for code in codes}
+    untrimmed = results[("untrimmed", TRIM_NOMINAL)]
+    fine_readings = {code: [reading(transfer, c["code"]) for c in fine[code]] for code in codes}
+    coarse_readings = {code: [reading(transfer, c["code"]) for c in coarse[code]] for code in codes}
+    fine_errors = {code: worst_error(fine_grid, fine_readings[code]) for code in codes}
+    coarse_errors = {code: worst_error(coarse_grid, coarse_readings[code]) for code in codes}
+    fine_code = max(codes, key=lambda code: fine_errors[code][0])
+    coarse_code = max(codes, key=lambda code: coarse_errors[code][0])
     untrimmed_readings = [reading(transfer, c["code"]) for c in untrimmed]
-    fine_error, fine_at = worst_error(SWEEP_C, fine_readings)
-    coarse_error, coarse_at = worst_error(SWEEP_C, coarse_readings)
-    untrimmed_error, untrimmed_at = worst_error(SWEEP_C, untrimmed_readings)
+    untrimmed_error, untrimmed_at = worst_error(fine_grid, untrimmed_readings)
 
-    # Measure the resolution with 30 seeds at 27 C
-    progress(f"resolution at 27 C, seeds {RESOLUTION_SEEDS[0]} to {RESOLUTION_SEEDS[-1]}")
-    corrected = []
-    for seed in RESOLUTION_SEEDS:
-        conversion = run_conversions(params, folder, [TRIM_TEMPERATURE_C], trim=trim_code, seed=seed)[0]
-        corrected.append(transfer["a_c"] * conversion["corrected"] / FULL_SCALE + transfer["b_c"])
+    # Measure the resolution with 30 seeds at 27 C, at the code chosen most
+    common = max(codes, key=lambda code: (sum(t["trim_code"] == code for t in trims), -abs(code - 32)))
+    progress(f"resolution at 27 C, code {common}, seeds {RESOLUTION_SEEDS[0]} to {RESOLUTION_SEEDS[-1]}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        conversions = list(pool.map(lambda seed: run_conversions(
+            params, folder, [TRIM_TEMPERATURE_C], trim=common, seed=seed)[0], RESOLUTION_SEEDS))
+    corrected = [transfer["a_c"] * c["corrected"] / FULL_SCALE + transfer["b_c"] for c in conversions]
     sigma = float(np.std(corrected, ddof=1))
     quantization = abs(transfer["a_c"]) / FULL_SCALE / math.sqrt(12)
 
-    # Write the table for the datasheet plots
+    # Write the tables for the datasheet plots, at the worst codes
     table = folder / "judge_table.csv"
     with table.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["temperature_c", "fine_code", "fine_reading_c", "fine_error_c",
-                         "coarse_code", "coarse_reading_c", "coarse_error_c",
                          "untrimmed_code", "untrimmed_reading_c", "untrimmed_error_c"])
-        for index, temperature in enumerate(SWEEP_C):
+        for index, temperature in enumerate(fine_grid):
             writer.writerow([
                 f"{temperature:g}",
-                fine[index]["code"], f"{fine_readings[index]:.4f}",
-                f"{fine_readings[index] - temperature:.4f}",
-                coarse[index]["code"], f"{coarse_readings[index]:.4f}",
-                f"{coarse_readings[index] - temperature:.4f}",
+                fine[fine_code][index]["code"], f"{fine_readings[fine_code][index]:.4f}",
+                f"{fine_readings[fine_code][index] - temperature:.4f}",
                 untrimmed[index]["code"], f"{untrimmed_readings[index]:.4f}",
                 f"{untrimmed_readings[index] - temperature:.4f}",
             ])
+    coarse_table = folder / "judge_coarse.csv"
+    with coarse_table.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["temperature_c", "coarse_code", "coarse_reading_c", "coarse_error_c"])
+        for index, temperature in enumerate(coarse_grid):
+            writer.writerow([f"{temperature:g}", coarse[coarse_code][index]["code"],
+                             f"{coarse_readings[coarse_code][index]:.4f}",
+                             f"{coarse_readings[coarse_code][index] - temperature:.4f}"])
 
+    counts = {code: sum(t["trim_code"] == code for t in trims) for code in codes}
     return {
         "corner": corner,
-        "fine_error_c": fine_error,
-        "fine_error_at_c": fine_at,
-        "coarse_error_c": coarse_error,
-        "coarse_error_at_c": coarse_at,
+        "fine_error_c": fine_errors[fine_code][0],
+        "fine_error_at_c": fine_errors[fine_code][1],
+        "fine_error_code": fine_code,
+        "coarse_error_c": coarse_errors[coarse_code][0],
+        "coarse_error_at_c": coarse_errors[coarse_code][1],
         "fine_error_untrimmed_c": untrimmed_error,
         "fine_error_untrimmed_at_c": untrimmed_at,
         "resolution_c": math.sqrt(quantization ** 2 + sigma ** 2),
         "quantization_c": quantization,
         "noise_sigma_c": sigma,
-        "coarse_cycles": max(c["cycles"] for c in coarse),
-        "fine_cycles": max(c["cycles"] for c in fine),
-        "trim_code": trim_code,
-        "trim_clipped": int(clipped),
-        "trim_reading_c": reading(transfer, trim_conversion["code"]),
+        "coarse_cycles": max(c["cycles"] for code in codes for c in coarse[code]),
+        "fine_cycles": max(c["cycles"] for code in codes for c in fine[code]),
+        "trim_code": common,
+        "trim_code_low": codes[0],
+        "trim_code_high": codes[-1],
+        "trim_codes": " ".join(f"{code}x{counts[code]}" for code in codes),
+        "trim_clipped": int(any(t["clipped"] for t in trims)),
+        "trim_reading_low_c": min(t["reading_c"] for t in trims),
+        "trim_reading_high_c": max(t["reading_c"] for t in trims),
+        "die_error_c": die_error,
         "target_c": transfer["target_c"],
         "trim_step_c": transfer["trim_step_c"],
         "table": str(table),
+        "coarse_table": str(coarse_table),
     }
 
 
@@ -354,6 +422,9 @@ def main(argv=None):
     judge_command.add_argument("params")
     judge_command.add_argument("transfer")
     judge_command.add_argument("--dir", required=True)
+    judge_command.add_argument("--seeds", type=int, default=len(TRIM_SEEDS), help="noise seeds of the trim")
+    judge_command.add_argument("--fine-step", type=float, default=FINE_STEP_C)
+    judge_command.add_argument("--coarse-step", type=float, default=COARSE_STEP_C)
     record_command = commands.add_parser("record", help="200-cycle record of the model")
     record_command.add_argument("params")
     record_command.add_argument("--temperature", type=float, default=TRIM_TEMPERATURE_C)
@@ -370,7 +441,9 @@ def main(argv=None):
                 print(f"{name} = {format_value(transfer[name])}")
             print(f"written = {arguments.out}")
         elif arguments.command == "judge":
-            for name, value in judge(arguments.params, arguments.transfer, arguments.dir).items():
+            for name, value in judge(arguments.params, arguments.transfer, arguments.dir,
+                                     seeds=range(1, arguments.seeds + 1), fine_step=arguments.fine_step,
+                                     coarse_step=arguments.coarse_step).items():
                 print(f"{name} = {format_value(value)}")
         else:
             result = record(arguments.params, arguments.temperature, arguments.dir)

@@ -276,6 +276,12 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
     power_p = table[:, 3] * table[:, 4]
     vbe1, vbe1_residual = polynomial(junction_t(celsius, power_1, rth), table[:, 1], 3)
     vbep, vbep_residual = polynomial(junction_t(celsius, power_p, rth), table[:, 3], 3)
+
+    # Fit delta VBE on its own, so its residual shows
+    if np.any(junction_t(celsius, power_1, rth) != junction_t(celsius, power_p, rth)):
+        raise FitError("QA's two junction temperatures differ, so delta VBE has no common axis")
+    delta, delta_residual = polynomial(junction_t(celsius, power_1, rth), table[:, 3] - table[:, 1], 3)
+    vbep = vbe1 + delta
     ambient = junction_t(celsius, 0.0, 0.0)
     power1, power1_residual = polynomial(ambient, power_1, 1)
     powerp, powerp_residual = polynomial(ambient, power_p, 1)
@@ -348,8 +354,8 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
     notes = {
         "runs": ", ".join(name for name, _ in jobs),
         "residuals": (f"largest fit residuals: vbe1 {vbe1_residual * 1e6:.2f} uV, vbep "
-                      f"{vbep_residual * 1e6:.2f} uV, power1 {power1_residual * 1e9:.3f} nW, "
-                      f"powerp {powerp_residual * 1e9:.3f} nW"),
+                      f"{vbep_residual * 1e6:.2f} uV, delta VBE {delta_residual * 1e6:.2f} uV, "
+                      f"power1 {power1_residual * 1e9:.3f} nW, powerp {powerp_residual * 1e9:.3f} nW"),
         "rth": (f"npn13G2 rth at QA's own Nx={qa.get('nx', '1')} and selft={qa.get('selft', '1')} is "
                 f"{rth:.5g} K/W, at selft=1 {rth_selfheating:.5g} K/W.",
                 f"VBE is fit with the first, the file holds the {'second' if self_heating else 'first'}"),
@@ -367,6 +373,7 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
     }
     path = os.path.join(folder, "model_params.txt")
     write_parameters(path, corner, values, notes, vdd)
+    progress(notes["residuals"])
     progress(f"wrote {path} in {time.monotonic() - started:.0f} s")
     return path
 
@@ -384,7 +391,7 @@ def write_parameters(path, corner, values, notes, vdd):
         "vbe1_c0": ("VBE_A at one unit and trim code 32, cubic in t = (Tj - 300.15 K)/100 K, "
                     f"from {len(TEMPERATURES)} transient operating points, {TEMPERATURES[0]} C to "
                     f"{TEMPERATURES[-1]} C", notes["residuals"]),
-        "vbep_c0": ("VBE_A at p units, same form",),
+        "vbep_c0": ("VBE_A at p units, the VBE_A above plus delta VBE fitted on its own in the same form",),
         "power1_c0": ("QA's power at one unit, linear in t of the ambient temperature",),
         "powerp_c0": ("QA's power at p units",),
         "rth": notes["rth"],

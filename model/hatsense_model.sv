@@ -189,8 +189,9 @@ module hatsense_model (
                + ideality * BOLTZMANN * tj / CHARGE * $ln(trim_scale[trim]);
     endfunction
 
+    // Charge is conserved at vinv, so C_par leaves the leak alone
     function automatic real g_s(real c_s);
-        return 1.0 - (c_s + c_par) / (c_int * ota_gain);
+        return 1.0 - c_s / (c_int * ota_gain);
     endfunction
 
     function automatic real h_s(real c_s);

@@ -4,7 +4,7 @@
 module model_tb;
 
     localparam real HALF_PERIOD = 500.0;
-    localparam int  MAX_TEMPERATURES = 256;
+    localparam int  MAX_TEMPERATURES = 1024;
     localparam int  RECORD_SETTLE = 4;
     localparam int  RECORD_CYCLES = 200;
 

@@ -30,9 +30,10 @@ def transfer(tmp_path_factory):
     return out
 
 
-def cli_judge(params, transfer, folder):
+def cli_judge(params, transfer, folder, quick=True):
+    options = ["--seeds", "4", "--fine-step", "5", "--coarse-step", "1"] if quick else []
     result = subprocess.run([sys.executable, SCRIPT, "judge", str(params), str(transfer),
-                             "--dir", str(folder)], capture_output=True, text=True)
+                             "--dir", str(folder)] + options, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     values = {}
     for line in result.stdout.splitlines():
@@ -102,15 +103,22 @@ def test_transfer_matches_ideal_slope(transfer):
 
 
 def test_judge_typical(transfer, tmp_path):
-    values = cli_judge(EXAMPLE, transfer, tmp_path)
+    print("the whole procedure with 30 seeds, a 1 C fine and a 0.25 C coarse grid")
+    values = cli_judge(EXAMPLE, transfer, tmp_path, quick=False)
     print(values)
     data = json.loads(transfer.read_text())
     for name in ("fine_error_c", "coarse_error_c", "fine_error_untrimmed_c", "resolution_c",
-                 "quantization_c", "noise_sigma_c", "coarse_cycles", "trim_code", "trim_clipped"):
+                 "quantization_c", "noise_sigma_c", "coarse_cycles", "trim_code", "trim_clipped",
+                 "trim_codes", "trim_code_low", "trim_code_high", "die_error_c"):
         assert name in values
     assert int(values["coarse_cycles"]) == 512
     assert int(values["trim_clipped"]) == 0
     assert abs(int(values["trim_code"]) - 32) <= 1
+    assert float(values["die_error_c"]) == pytest.approx(0.1)
+    chosen = {int(code): int(times) for code, times in
+              (item.split("x") for item in values["trim_codes"].split())}
+    assert sum(chosen.values()) == 60
+    assert min(chosen) == int(values["trim_code_low"]) and max(chosen) == int(values["trim_code_high"])
     assert float(values["fine_error_c"]) < 2.5
     assert float(values["coarse_error_c"]) < 5.0
     assert float(values["fine_error_c"]) <= float(values["fine_error_untrimmed_c"]) + 0.2
@@ -123,9 +131,31 @@ def test_judge_typical(transfer, tmp_path):
     # Check the table for the plots
     with open(tmp_path / "judge_table.csv") as handle:
         rows = list(csv.DictReader(handle))
-    assert [float(r["temperature_c"]) for r in rows] == evaluate.SWEEP_C
+    assert [float(r["temperature_c"]) for r in rows] == [float(t) for t in range(-40, 126)]
     worst = max(abs(float(r["fine_error_c"])) for r in rows)
     assert worst == pytest.approx(float(values["fine_error_c"]), abs=1e-3)
+    with open(tmp_path / "judge_coarse.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 661 and float(rows[1]["temperature_c"]) == -39.75
+    worst = max(abs(float(r["coarse_error_c"])) for r in rows)
+    assert worst == pytest.approx(float(values["coarse_error_c"]), abs=1e-3)
+
+
+def test_grid_ends_and_bad_step():
+    assert evaluate.grid(-40.0, 125.0, 0.25)[:3] == [-40.0, -39.75, -39.5]
+    assert evaluate.grid(-40.0, 125.0, 0.25)[-1] == 125.0
+    assert len(evaluate.grid(-40.0, 125.0, 1.0)) == 166
+    with pytest.raises(evaluate.ModelError):
+        evaluate.grid(-40.0, 125.0, 0.7)
+
+
+def test_trim_reads_the_die_error_in_both_directions(transfer, tmp_path):
+    print("a die 1 C off 27 C moves the trim code by about 1/0.187 codes each way")
+    trims = evaluate.trim_codes(EXAMPLE, evaluate.load_transfer(str(transfer)), tmp_path, [1], 1.0)
+    assert [t["die_c"] for t in trims] == [28.0, 26.0]
+    hot, cold = trims
+    assert hot["reading_c"] - cold["reading_c"] == pytest.approx(2.0, abs=0.3)
+    assert cold["trim_code"] - hot["trim_code"] in range(-12, -8)
 
 
 def test_judge_trims_a_part_three_degrees_low(transfer, tmp_path):
@@ -141,7 +171,8 @@ def test_judge_trims_a_part_three_degrees_low(transfer, tmp_path):
 
 def test_judge_clips_a_part_far_off(transfer, tmp_path):
     params = shifted_params(tmp_path, "far_part.txt", -40e-3)
-    result = evaluate.judge(params, str(transfer), tmp_path)
+    result = evaluate.judge(params, str(transfer), tmp_path, seeds=range(1, 3), fine_step=5.0,
+                            coarse_step=5.0)
     print(f"trim code {result['trim_code']}, clipped {result['trim_clipped']}")
     assert result["trim_code"] == 63 and result["trim_clipped"] == 1
 
@@ -151,8 +182,9 @@ def test_judge_noise_doubled(transfer, tmp_path):
     values["noise_sigma"] *= 2
     noisy = tmp_path / "noisy.txt"
     evaluate.write_params(values, noisy, note="Example with twice the noise, for a test")
-    nominal = evaluate.judge(EXAMPLE, str(transfer), tmp_path / "nominal")
-    doubled = evaluate.judge(noisy, str(transfer), tmp_path / "doubled")
+    quick = {"seeds": range(1, 3), "fine_step": 5.0, "coarse_step": 5.0}
+    nominal = evaluate.judge(EXAMPLE, str(transfer), tmp_path / "nominal", **quick)
+    doubled = evaluate.judge(noisy, str(transfer), tmp_path / "doubled", **quick)
     ratio = doubled["noise_sigma_c"] / nominal["noise_sigma_c"]
     print(f"noise sigma {nominal['noise_sigma_c']:.4f} C, doubled {doubled['noise_sigma_c']:.4f} C")
     assert ratio == pytest.approx(2.0, rel=0.1)

@@ -1,4 +1,4 @@
-# Tests of the model bench's own measurements and the outside-CI variants
+# Tests of mod_run's residue, the model's outside-CI variants and the plots
 
 import math
 import os
@@ -17,7 +17,7 @@ import bitstream  # noqa: E402
 import checks  # noqa: E402
 import drive  # noqa: E402
 import evaluate  # noqa: E402
-import model  # noqa: E402
+import mod_run  # noqa: E402
 import plots  # noqa: E402
 
 EXAMPLE = os.path.join(HERE, "cases", "model_params_example.txt")
@@ -26,9 +26,9 @@ PARAMETERS = {"c_ptat": 15.0, "c_vbe": 2.0, "c_int": 12.0}
 
 def write_record(path, residue):
     """A record whose vint - vg steps to residue halfway through the last ph1."""
-    end = drive.FIRST_EDGE + (model.SETTLE + model.CYCLES + 0.6) * drive.PERIOD
+    end = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES + 0.6) * drive.PERIOD
     time = np.linspace(0.0, end, 2001)
-    middle = drive.FIRST_EDGE + (model.SETTLE + model.CYCLES + 0.2) * drive.PERIOD
+    middle = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES + 0.2) * drive.PERIOD
     vg = np.full_like(time, 0.55)
     vint = vg + np.where(time > middle, residue, -residue)
     with open(path, "w") as handle:
@@ -40,16 +40,16 @@ def write_record(path, residue):
 def test_residue_corrected_count():
     print("count - residue/(a + V) with a the dVBE step and V the VBE step")
     step = (15 * 0.05 + 2 * 0.65) / 12
-    corrected = model.residue_corrected(77, 0.5 * step, 0.65, 0.70, PARAMETERS)
+    corrected = mod_run.residue_corrected(77, 0.5 * step, 0.65, 0.70, PARAMETERS)
     assert corrected == pytest.approx(76.5)
-    corrected = model.residue_corrected(77, -0.25 * step, 0.65, 0.70, PARAMETERS)
+    corrected = mod_run.residue_corrected(77, -0.25 * step, 0.65, 0.70, PARAMETERS)
     assert corrected == pytest.approx(77.25)
 
 
 def test_end_residue_read_in_last_ph1(tmp_path):
     print("the residue is read after the last counted transfer, with its sign")
-    assert model.end_residue(write_record(tmp_path / "a.txt", 0.031)) == pytest.approx(0.031)
-    assert model.end_residue(write_record(tmp_path / "b.txt", -0.012)) == pytest.approx(-0.012)
+    assert mod_run.end_residue(write_record(tmp_path / "a.txt", 0.031)) == pytest.approx(0.031)
+    assert mod_run.end_residue(write_record(tmp_path / "b.txt", -0.012)) == pytest.approx(-0.012)
 
 
 def test_end_residue_needs_the_whole_record(tmp_path):
@@ -58,11 +58,11 @@ def test_end_residue_needs_the_whole_record(tmp_path):
     with open(path, "w") as handle:
         handle.write("time v(xdut.vint) v(xdut.vg)\n0 0.5 0.5\n1e-6 0.5 0.5\n")
     with pytest.raises(bitstream.WaveformError):
-        model.end_residue(str(path))
+        mod_run.end_residue(str(path))
     with pytest.raises(bitstream.WaveformError):
-        model.end_residue(str(tmp_path / "none.txt"))
+        mod_run.end_residue(str(tmp_path / "none.txt"))
     with pytest.raises(bitstream.WaveformError):
-        model.end_residue(os.path.join(HERE, "cases", "missing_column.txt"))
+        mod_run.end_residue(os.path.join(HERE, "cases", "missing_column.txt"))
 
 
 def test_ptat_shift_size_and_sign():
