@@ -10,7 +10,7 @@ LAYOUTS := hs_quant hs_ota
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 LVS_NETLISTS := build/lvs/hs_quant.spice
 
-.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks logic flow clean
+.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks agreement logic flow clean
 
 all: netlists layout
 
@@ -111,6 +111,17 @@ model_checks: netlists layout
 	        >build/model_checks/$$0.$$1.out 2>&1; echo $$? >build/model_checks/$$0.$$1.rc' \
 	    <build/model_checks/runs
 	python3 model/checks.py collect --dir build/model_checks --rst doc/model_checks_figures.rst
+
+# Compare the model with the transistors over mod_run's record at a second
+# temperature of each corner, two runs at a time
+AGREEMENT_CORNERS := tt_cold tt_hot slow_27 fast_27
+agreement: netlists layout
+	rm -rf build/agreement
+	mkdir -p build/agreement
+	printf '%s\n' $(AGREEMENT_CORNERS) | xargs -P 2 -I {} sh -c 'echo "agreement: mod_run at {}"; \
+	    signoff sim sweeps/agreement.toml mod_run --corner {} --out build/agreement/{} \
+	        >build/agreement/{}.out 2>&1; echo $$? >build/agreement/{}.rc'
+	python3 model/checks.py agreement --dir build/agreement --rst doc/agreement_figures.rst
 
 # Run hs_decim's testbench around the model in Icarus
 logic:

@@ -161,6 +161,52 @@ def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid
     return "\n".join(out) + "\n"
 
 
+# Decisions of the stand-in quantizer: an output rises this long after the
+# rising clock edge, like the drawn quantizer at slow_cold, and falls this long
+# after the falling edge, once ph2 has reset the real one
+DECISION_DELAY = 45e-9
+DECISION_RESET = 12e-9
+
+
+def decision_points(decisions, wanted):
+    """Level of one stand-in quantizer output, high in the cycles whose decision is wanted."""
+    points = [(0.0, 0.0)]
+    for cycle, decision in enumerate(decisions):
+        if decision != wanted:
+            continue
+        rise = FIRST_EDGE + cycle * PERIOD + DECISION_DELAY
+        fall = FIRST_EDGE + (cycle + 0.5) * PERIOD + DECISION_RESET
+        points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
+    return points
+
+
+def forced_quantizer(decisions, start=0.0, stop=None):
+    """A stand-in for hs_quant whose decision in each cycle is given, 1 for vint above vq.
+
+    Its outputs come from kit inverters through a kit resistor, and its clock
+    input carries about the clock load of the drawn quantizer.
+    """
+    if stop is None:
+        stop = FIRST_EDGE + len(decisions) * PERIOD
+    out = [
+        f"* hatsense stand-in quantizer, {len(decisions)} decisions, {start * 1e6:g} us to {stop * 1e6:g} us",
+        "* Written by benches/drive.py, do not edit.",
+        "",
+        ".subckt forced_quant VDD VSS vbp vint vq clk_q qa qb",
+        pwl("vqa", "qa_src", "VSS", window(decision_points(decisions, 1), start, stop), "vdd"),
+        pwl("vqb", "qb_src", "VSS", window(decision_points(decisions, 0), start, stop), "vdd"),
+        "xrqa qa_src qa_r VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xrqb qb_src qb_r VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xqa1 qa_b qa_r VDD VSS sg13g2_inv_1",
+        "xqa2 qa qa_b VDD VSS sg13g2_inv_1",
+        "xqb1 qb_b qb_r VDD VSS sg13g2_inv_1",
+        "xqb2 qb qb_b VDD VSS sg13g2_inv_1",
+        "cclkq clk_q VSS 10f",
+        ".ends forced_quant",
+    ]
+    return "\n".join(out) + "\n"
+
+
 def clock_subcircuit(cycles, first):
     """A clock alone, for block benches that drive their other inputs."""
     out = [

@@ -47,13 +47,13 @@ DECK = """* hatsense {title}
 .include {root}/spice/hatsense.spice
 .include {root}/spice/hs_ctrl.spice
 .include {drive}
-{state}
+{forced}{state}
 .option {options}
 
 * The drivers and the load have their own supply, so i(vdd) is the macro's
 {supplies}
 xdrive VDRV 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive
-xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs hatsense
+xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs {macro}
 
 * load bs with the decimation flip-flop, clocked on the falling edge
 xload bs_q bs_qn clk_n bs VDRV VDRV 0 sg13g2_dfrbp_1
@@ -89,6 +89,25 @@ LATER_SUPPLIES = "vdd VDD 0 {vdd}\nvdrive VDRV 0 {vdd}"
 
 # Nodes of ideal sources, which take no initial condition
 SOURCE_NODES = re.compile(r"v\((vdd|vdrv|xdrive\.(clk_src|rst_src|chop_src|grid))\)", re.I)
+
+# The macro with a stand-in for hs_quant, for runs whose decisions are given
+FORCED_MACRO = "hatsense_forced"
+
+
+def forced_macro(text):
+    """hatsense.spice with hs_quant replaced by the stand-in forced_quant."""
+    lines = text.splitlines()
+    quantizers = [index for index, line in enumerate(lines)
+                  if line.split()[:1] and line.split()[0].lower() == "xquant"]
+    if len(quantizers) != 1 or not lines[quantizers[0]].rstrip().endswith(" hs_quant"):
+        raise RunError("hatsense.spice has no single xquant line ending in hs_quant")
+    lines[quantizers[0]] = lines[quantizers[0]].rstrip()[:-len("hs_quant")] + "forced_quant"
+    out = "\n".join(lines) + "\n"
+    if out.count(".subckt hatsense ") != 1 or out.count(".ends hatsense") != 1:
+        raise RunError("hatsense.spice has no single hatsense subcircuit")
+    return out.replace(".subckt hatsense ", f".subckt {FORCED_MACRO} ").replace(
+        ".ends hatsense", f".ends {FORCED_MACRO}")
+
 
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|stopped early")
 
@@ -149,13 +168,25 @@ def write_part(folder, tag, index, start, stop, settings, attempt, state, enviro
         handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
                                       start=start, stop=stop, grid_offset=offset, grid_step=step,
                                       dense=dense))
+    forced = ""
+    if settings.get("decisions") is not None:
+        quantizer_path = os.path.join(folder, f"{tag}_{index}_quant.spice")
+        with open(quantizer_path, "w") as handle:
+            handle.write(drive.forced_quantizer(settings["decisions"], start=start, stop=stop))
+        macro_path = os.path.join(folder, f"{tag}_macro.spice")
+        with open(os.path.join(os.getcwd(), "spice", "hatsense.spice")) as handle:
+            text = forced_macro(handle.read())
+        with open(macro_path, "w") as handle:
+            handle.write(text)
+        forced = f".include {quantizer_path}\n.include {macro_path}\n"
     first = state is None
     ramp, ramp_step = RAMPS[attempt % len(RAMPS)]
     celsius = settings.get("celsius")
     text = DECK.format(
         title=f"{tag} part {index}", header=environ["SIGNOFF_HEADER"],
         netlist=environ["SIGNOFF_NETLIST"], stdcells=os.path.join(environ["PDK_ROOT"], STDCELLS),
-        root=os.getcwd(), drive=drive_path,
+        root=os.getcwd(), drive=drive_path, forced=forced,
+        macro=FORCED_MACRO if forced else "hatsense",
         state="" if first else "* state at the end of the part before\n" + state_lines(state),
         options=settings.get("options", OPTIONS),
         supplies=FIRST_SUPPLIES.format(ramp=ramp) if first else LATER_SUPPLIES,

@@ -40,6 +40,7 @@ KEYS = (
     + ["power1_c0", "power1_c1", "powerp_c0", "powerp_c1", "rth", "ideality"]
     + [f"trim_scale_{i:02d}" for i in range(64)]
     + ["c_vbe", "c_ptat", "c_int", "c_par", "ota_gain", "ota_offset", "quant_offset", "noise_sigma"]
+    + ["delta_00", "delta_01", "delta_10", "delta_11", "swap_offset", "reset_offset"]
 )
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
@@ -54,6 +55,7 @@ FIELDS = {
         "residue_step": float, "corrected": float, "bits": str,
     },
     "model": {"corner": str, "seed": int, "noise_scale": float},
+    "trace": {"cycle": int, "v": float, "bs": int, "chop": int},
     "end": {"conversions": int, "records": int},
 }
 
@@ -186,17 +188,25 @@ def run_conversions(params, folder, temperatures, trim=TRIM_NOMINAL, fine=True, 
     return conversions
 
 
-def record(params, temperature, folder, trim=TRIM_NOMINAL, seed=1, noise_scale=0.0, chop_cycle=100):
-    """200-cycle record with the stimulus of the transistor record."""
-    lines = run_testbench(params, folder, {
-        "record": True, "temperature": f"{temperature:.6g}", "trim": int(trim),
-        "seed": int(seed), "noise_scale": repr(float(noise_scale)), "chop_cycle": int(chop_cycle),
-    })
+def record(params, temperature, folder, trim=TRIM_NOMINAL, seed=1, noise_scale=0.0, chop_cycle=100,
+           trace=False):
+    """200-cycle record with the stimulus of the transistor record.
+
+    With trace, the result's "trace" holds v held in ph1 of every cycle, from
+    the first cycle of the record on.
+    """
+    plusargs = {"record": True, "temperature": f"{temperature:.6g}", "trim": int(trim),
+                "seed": int(seed), "noise_scale": repr(float(noise_scale)), "chop_cycle": int(chop_cycle)}
+    if trace:
+        plusargs["trace"] = True
+    lines = run_testbench(params, folder, plusargs)
     if len(lines["record"]) != 1 or lines["end"][0].get("records") != 1:
         raise ModelError("the testbench gave no record line")
     result = lines["record"][0]
     if len(result["bits"]) != 200 or result["bits"].count("1") != result["count"]:
         raise ModelError("record bits do not match its count")
+    if trace:
+        result["trace"] = [line["v"] for line in lines["trace"]]
     return result
 
 

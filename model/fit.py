@@ -16,6 +16,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import blocks  # noqa: E402
+import steps  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -47,7 +48,7 @@ KEYS = ([f"vbe1_c{index}" for index in range(4)] + [f"vbep_c{index}" for index i
         + ["power1_c0", "power1_c1", "powerp_c0", "powerp_c1", "rth", "ideality"]
         + [f"trim_scale_{code:02d}" for code in range(64)]
         + ["c_vbe", "c_ptat", "c_int", "c_par", "ota_gain", "ota_offset", "quant_offset",
-           "noise_sigma"])
+           "noise_sigma"] + list(steps.KEYS))
 
 
 class FitError(Exception):
@@ -183,13 +184,15 @@ def check_settled(name, final, early):
         raise FitError(f"{name}: vbe moved {1e6 * abs(final - early):.1f} uV in the last us")
 
 
-def parameters(environ, folder, workers=WORKERS, self_heating=False):
+def parameters(environ, folder, workers=WORKERS, self_heating=False, measured=True):
     """Fit the model at the corner of environ's header. Returns the path of the parameter file.
 
     VBE is always fit against the junction temperature of the simulation,
     with QA's own rth. QA has selft=0 in the schematic, so that rth is 0. With
     self_heating the file gets the card's rth at selft=1 instead, and the
-    model adds the self-heating that the simulation left out.
+    model adds the self-heating that the simulation left out. With measured,
+    the integrator's steps beyond the cycle equation come from a run of the
+    macro with given decisions; without it they are zero.
     """
     started = time.monotonic()
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SPICE_USERINIT_DIR")
@@ -351,6 +354,18 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
         values[f"trim_scale_{code:02d}"] = scales[code]
     values.update(capacitors)
 
+    # Measure the integrator's own terms with given decisions, at the rth of the run
+    spread = None
+    values.update({key: 0.0 for key in steps.KEYS})
+    if measured:
+        progress("integrator steps with given decisions")
+        terms, spread, _ = steps.measure(dict(values, rth=rth), corner_celsius,
+                                         os.path.join(folder, "steps"), environ)
+        values.update(terms)
+        progress("measured terms: " + ", ".join(f"{key} {value * 1e3:+.4f} mV"
+                                                for key, value in terms.items())
+                 + f", largest spread {spread * 1e3:.4f} mV")
+
     notes = {
         "runs": ", ".join(name for name, _ in jobs),
         "residuals": (f"largest fit residuals: vbe1 {vbe1_residual * 1e6:.2f} uV, vbep "
@@ -365,6 +380,13 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
                   f"at vbe, {taus['ota'] * 1e9:.2f} ns at the OTA. b=0 cycle "
                   f"{math.sqrt(totals[0]) * 1e6:.1f} uV, b=1 cycle {math.sqrt(totals[1]) * 1e6:.1f} uV"),
         "quiet": f"without the change of vg it would be {quiet * 1e6:.1f} uV",
+        "steps": ("Measured in a run of the macro with a stand-in quantizer that gives the decisions of",
+                  "the ideal loop, at the corner's temperature: what each transfer added to vint beyond",
+                  "the cycle equation, by bit and chop (delta_BC), and the extra offsets of the reset and",
+                  "the C_int swap. They hold the switch charges, the settling of vint and vbe and the",
+                  "ripple of vg. The model takes them as constant over temperature."
+                  + (f" Largest spread of one term over its cycles {spread * 1e3:.4f} mV."
+                     if spread is not None else " Not measured in this fit, so zero.")),
         "parts": ", ".join(f"{part} {math.sqrt(value) * 1e6:.1f} uV" for part, value in cycles[0].items()),
         "sources": (f"sampled at their nodes: vbe {math.sqrt(sampled[1]) * 1e6:.1f} uV at one unit, "
                     f"{math.sqrt(sampled['p']) * 1e6:.1f} uV at p units, OTA input "
@@ -402,6 +424,7 @@ def write_parameters(path, corner, values, notes, vdd):
         "ota_gain": ("open-loop DC gain at 10 Hz in the ph2 transfer with C_ptat and the quantizer load",),
         "ota_offset": ("vint - vg in unity feedback through the reset switch, nominal devices",),
         "quant_offset": ("nominal devices, so the quantizer has no offset",),
+        "delta_00": notes.get("steps", ("integrator terms not measured in this fit, so zero",)),
         "noise_sigma": ("Estimate from .noise runs, not a measured figure. The front end and the OTA",
                         "are integrated from 1 kHz up to 1/(4 tau) of their node, the change of vg",
                         "between the two samples over its whole spectrum. With kT/C of two samples on",
@@ -435,7 +458,8 @@ def main():
     started = time.monotonic()
     try:
         path = parameters(os.environ, arguments.dir, arguments.workers, arguments.self_heating)
-    except (FitError, blocks.SimulationError, ValueError, KeyError, OSError) as error:
+    except (FitError, blocks.SimulationError, steps.StepError, steps.macro.RunError,
+            steps.bitstream.WaveformError, ValueError, KeyError, OSError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -15,7 +15,7 @@ module hatsense_model (
     localparam real T_SPAN    = 100.0;
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real CHARGE    = 1.602176634e-19;
-    localparam int  NKEYS     = 86;
+    localparam int  NKEYS     = 92;
 
     // Parameter table
     string  keys   [0:NKEYS-1];
@@ -30,6 +30,8 @@ module hatsense_model (
     real trim_scale [0:63];
     real c_vbe, c_ptat, c_int, c_par;
     real ota_gain, ota_offset, quant_offset, noise_sigma;
+    real delta [0:1][0:1];
+    real swap_offset, reset_offset;
 
     integer seed = 1;
     real    noise_scale = 1.0;
@@ -96,6 +98,10 @@ module hatsense_model (
         keys[k] = "ota_offset";   k++;
         keys[k] = "quant_offset"; k++;
         keys[k] = "noise_sigma";  k++;
+        for (int b = 0; b < 2; b++)
+            for (int c = 0; c < 2; c++) begin keys[k] = $sformatf("delta_%0d%0d", b, c); k++; end
+        keys[k] = "swap_offset";  k++;
+        keys[k] = "reset_offset"; k++;
         if (k != NKEYS) $fatal(1, "hatsense_model: key table holds %0d keys, not %0d", k, NKEYS);
         for (int i = 0; i < NKEYS; i++) found[i] = 0;
     endtask
@@ -168,6 +174,10 @@ module hatsense_model (
         ota_offset   = value_of("ota_offset");
         quant_offset = value_of("quant_offset");
         noise_sigma  = value_of("noise_sigma");
+        for (int b = 0; b < 2; b++)
+            for (int c = 0; c < 2; c++) delta[b][c] = value_of($sformatf("delta_%0d%0d", b, c));
+        swap_offset  = value_of("swap_offset");
+        reset_offset = value_of("reset_offset");
         if (c_int <= 0.0 || ota_gain <= 0.0)
             $fatal(1, "hatsense_model: c_int and ota_gain must be positive");
         for (int i = 0; i < 64; i++)
@@ -231,9 +241,10 @@ module hatsense_model (
         if (!loaded) disable transfer;
         update_operating_point();
 
-        // Reset in cycle 0, mirror v about vg at the chop flip
+        // Reset in cycle 0, mirror v about vg at the chop flip, each with the
+        // offset that the switches leave
         if (rst_int) v = 0.0;
-        if (chop != chop_previous) v = -v;
+        if (chop != chop_previous) v = -v + swap_offset;
         chop_previous = chop;
 
         // Transfer C_ptat (b = 0) or C_vbe (b = 1)
@@ -244,6 +255,7 @@ module hatsense_model (
             + h_s(c_s) * (chop_sign * (1.0 - b) * (c_ptat / c_int) * delta_vbe
                           - chop_sign * b * (c_vbe / c_int) * vbe_1
                           + (c_s / c_int) * ota_offset)
+            + delta[bs][chop] + (rst_int ? reset_offset : 0.0)
             + noise_sigma * noise_scale * gaussian();
     end
 

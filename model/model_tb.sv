@@ -132,6 +132,18 @@ module model_tb;
         end
     end
 
+    // Trace the held state of every record cycle, after the transfer before it
+    bit trace_mode = 0;
+    int trace_cycle = 0;
+    initial if ($test$plusargs("trace")) trace_mode = 1;
+    always @(posedge clk) begin
+        #1;
+        if (record_mode && trace_mode) begin
+            $display("trace cycle=%0d v=%.9e bs=%0d chop=%0d", trace_cycle, dut.v, bs, record_chop);
+            trace_cycle++;
+        end
+    end
+
     // Release reset between clock edges
     initial begin
         #1;

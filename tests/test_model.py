@@ -110,15 +110,16 @@ def reference_record(params, temperature, chop_cycle=100, trim=32):
         if cycle <= 4:
             v = 0.0
         if chop != chop_previous:
-            v = -v
+            v = -v + p["swap_offset"]
         chop_previous = chop
         c = -1.0 if chop else 1.0
         c_s = p["c_vbe"] if bs else p["c_ptat"]
-        g_s = 1 - (c_s + p["c_par"]) / (c_int * gain)
+        g_s = 1 - c_s / (c_int * gain)
         h_s = 1 - (c_int + c_s + p["c_par"]) / (c_int * gain)
         v = g_s * v + h_s * (c * (1 - bs) * p["c_ptat"] / c_int * delta
                              - c * bs * p["c_vbe"] / c_int * vbe_1
-                             + c_s / c_int * p["ota_offset"])
+                             + c_s / c_int * p["ota_offset"]) \
+            + p[f"delta_{bs}{chop}"] + (p["reset_offset"] if cycle <= 4 else 0.0)
         if cycle >= 4:
             bits += str(bs)
     return bits, v
@@ -126,7 +127,8 @@ def reference_record(params, temperature, chop_cycle=100, trim=32):
 
 def test_record_follows_cycle_equation(folder):
     rough = variant(folder, "rough", ota_gain=300.0, ota_offset=-3e-3, quant_offset=5e-3,
-                    c_par=150e-15)
+                    c_par=150e-15, delta_00=1.5e-3, delta_01=-0.7e-3, delta_10=0.4e-3,
+                    delta_11=-2.2e-3, swap_offset=3.1e-3, reset_offset=-1.3e-3)
     for params in (EXAMPLE, rough):
         for temperature, chop_cycle in ((-40.0, 100), (27.0, 200), (125.0, 100)):
             bits, v = reference_record(params, temperature, chop_cycle)

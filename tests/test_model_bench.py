@@ -135,3 +135,26 @@ def test_collect_fails_on_a_missing_figure(tmp_path):
     write_checks_log(tmp_path, "variants", "tt", list(checks.VARIANTS), drop="alpha_plus_fine_error_c")
     with pytest.raises(ValueError):
         checks.collect(tmp_path, tmp_path / "table.rst")
+
+
+def write_agreement_run(folder, corner, code, figures):
+    (folder / f"{corner}.rc").write_text(f"{code}\n")
+    log = folder / corner / "spec" / "mod_run" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("macro: mod_run part 1 of 11 done\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
+
+
+def test_agreement_table_keeps_failed_runs(tmp_path):
+    print("a good run gives its figures, a failed run and a run without a figure stay in as failed")
+    good = {name: str(index + 0.25) for index, name in enumerate(checks.AGREEMENT_FIGURES)}
+    write_agreement_run(tmp_path, "tt_cold", 0, good)
+    write_agreement_run(tmp_path, "tt_hot", 1, good)
+    write_agreement_run(tmp_path, "slow_27", 0, {k: v for k, v in good.items() if k != "reading_c"})
+    rst = tmp_path / "table.rst"
+    assert checks.collect_agreement(tmp_path, rst) == 2
+    text = rst.read_text()
+    assert "   * - tt_cold\n     - 0.25\n     - 1.25" in text
+    assert "   * - tt_hot\n     - failed, exit code 1" in text
+    assert "   * - slow_27\n     - no figure reading_c" in text
+    with pytest.raises(ValueError):
+        checks.collect_agreement(tmp_path / "none", rst)
