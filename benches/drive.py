@@ -113,15 +113,33 @@ def pwl(name, plus, minus, points, scale):
     return "\n".join(lines)
 
 
+def toggle_points(cycles):
+    """A logic level that starts low and toggles at each of the given cycles."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for cycle in sorted(cycles):
+        start = FIRST_EDGE + cycle * PERIOD + LOGIC_DELAY
+        points += [(start, level), (start + EDGE, 1.0 - level)]
+        level = 1.0 - level
+    return points
+
+
 def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid_step=GRID_STEP,
-               dense=()):
-    """The driver subcircuit of one run, or of the part of it from start to stop."""
+               dense=(), flips=None):
+    """The driver subcircuit of one run, or of the part of it from start to stop.
+
+    flips, when given, lists every converting cycle at which chop toggles, in
+    place of the one rise at flip.
+    """
     # The conversion's own cycle 0 keeps rst_int high, as after hs_decim's wait
     total = settle + cycles
     if stop is None:
         stop = FIRST_EDGE + total * PERIOD
     reset = step_points(None, settle + 1, True)
-    chop = step_points(settle + flip if flip is not None else None, None, False)
+    if flips is not None:
+        chop = toggle_points([settle + cycle for cycle in flips])
+    else:
+        chop = step_points(settle + flip if flip is not None else None, None, False)
     sources = [("vclk", "clk_src", clock_points(total), "vdd"),
                ("vrst", "rst_src", reset, "vdd"),
                ("vchop", "chop_src", chop, "vdd"),
@@ -161,47 +179,48 @@ def subcircuit(cycles, settle, flip, start=0.0, stop=None, grid_offset=0.0, grid
     return "\n".join(out) + "\n"
 
 
-# Decisions of the stand-in quantizer: an output rises this long after the
-# rising clock edge, like the drawn quantizer at slow_cold, and falls this long
-# after the falling edge, once ph2 has reset the real one
-DECISION_DELAY = 45e-9
-DECISION_RESET = 12e-9
+# The forced decision of a cycle is set in the middle of the ph2 before it,
+# while the quantizer is reset
+FORCE_PHASE = 0.75
 
 
 def decision_points(decisions, wanted):
-    """Level of one stand-in quantizer output, high in the cycles whose decision is wanted."""
-    points = [(0.0, 0.0)]
-    for cycle, decision in enumerate(decisions):
-        if decision != wanted:
+    """Level that forces one quantizer output, high for the cycles whose decision is wanted."""
+    points = [(0.0, 1.0 if decisions and decisions[0] == wanted else 0.0)]
+    for cycle in range(1, len(decisions)):
+        level = 1.0 if decisions[cycle] == wanted else 0.0
+        if level == points[-1][1]:
             continue
-        rise = FIRST_EDGE + cycle * PERIOD + DECISION_DELAY
-        fall = FIRST_EDGE + (cycle + 0.5) * PERIOD + DECISION_RESET
-        points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
+        change = FIRST_EDGE + (cycle - 1 + FORCE_PHASE) * PERIOD
+        points += [(change, 1.0 - level), (change + EDGE, level)]
     return points
 
 
 def forced_quantizer(decisions, start=0.0, stop=None):
-    """A stand-in for hs_quant whose decision in each cycle is given, 1 for vint above vq.
+    """hs_quant whose decision in each cycle is given, 1 for vint above vq.
 
-    Its outputs come from kit inverters through a kit resistor, and its clock
-    input carries about the clock load of the drawn quantizer.
+    The quantizer itself stays on vint and vq, so its load and kickback are
+    those of the macro, and its outputs time the forced ones: an output rises
+    when the quantizer decides either way and falls when it resets.
     """
     if stop is None:
         stop = FIRST_EDGE + len(decisions) * PERIOD
     out = [
-        f"* hatsense stand-in quantizer, {len(decisions)} decisions, {start * 1e6:g} us to {stop * 1e6:g} us",
+        f"* hatsense quantizer with forced decisions, {len(decisions)} cycles,"
+        f" {start * 1e6:g} us to {stop * 1e6:g} us",
         "* Written by benches/drive.py, do not edit.",
         "",
         ".subckt forced_quant VDD VSS vbp vint vq clk_q qa qb",
-        pwl("vqa", "qa_src", "VSS", window(decision_points(decisions, 1), start, stop), "vdd"),
-        pwl("vqb", "qb_src", "VSS", window(decision_points(decisions, 0), start, stop), "vdd"),
-        "xrqa qa_src qa_r VSS rppd w=0.5u l=1.8u m=1 b=0",
-        "xrqb qb_src qb_r VSS rppd w=0.5u l=1.8u m=1 b=0",
-        "xqa1 qa_b qa_r VDD VSS sg13g2_inv_1",
-        "xqa2 qa qa_b VDD VSS sg13g2_inv_1",
-        "xqb1 qb_b qb_r VDD VSS sg13g2_inv_1",
-        "xqb2 qb qb_b VDD VSS sg13g2_inv_1",
-        "cclkq clk_q VSS 10f",
+        "xquant VDD VSS vbp vint vq clk_q quant_a quant_b hs_quant",
+        pwl("vfa", "force_a_src", "VSS", window(decision_points(decisions, 1), start, stop), "vdd"),
+        pwl("vfb", "force_b_src", "VSS", window(decision_points(decisions, 0), start, stop), "vdd"),
+        "xrfa force_a_src force_a VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "xrfb force_b_src force_b VSS rppd w=0.5u l=1.8u m=1 b=0",
+        "* an output follows the quantizer's decision in time and the forced level in value",
+        "xga qa_n quant_a quant_b force_a VDD VSS sg13g2_o21ai_1",
+        "xgb qb_n quant_a quant_b force_b VDD VSS sg13g2_o21ai_1",
+        "xia qa qa_n VDD VSS sg13g2_inv_1",
+        "xib qb qb_n VDD VSS sg13g2_inv_1",
         ".ends forced_quant",
     ]
     return "\n".join(out) + "\n"

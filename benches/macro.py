@@ -167,7 +167,7 @@ def write_part(folder, tag, index, start, stop, settings, attempt, state, enviro
     with open(drive_path, "w") as handle:
         handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
                                       start=start, stop=stop, grid_offset=offset, grid_step=step,
-                                      dense=dense))
+                                      dense=dense, flips=settings.get("flips")))
     forced = ""
     if settings.get("decisions") is not None:
         quantizer_path = os.path.join(folder, f"{tag}_{index}_quant.spice")

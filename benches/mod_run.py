@@ -24,8 +24,9 @@ SETTLE = 4
 FLIP = 100
 TRANSFER = os.path.join(ROOT, "model", "transfer.json")
 
-# Read the residue in ph1 after the last counted transfer, while vint holds
-RESIDUE_PHASE = 0.45
+# Read the residue at the end of the last counted ph2, where the model's
+# state lies, before the next decision moves vint
+RESIDUE_PHASE = -0.02
 
 
 def end_residue(path):

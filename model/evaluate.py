@@ -40,7 +40,8 @@ KEYS = (
     + ["power1_c0", "power1_c1", "powerp_c0", "powerp_c1", "rth", "ideality"]
     + [f"trim_scale_{i:02d}" for i in range(64)]
     + ["c_vbe", "c_ptat", "c_int", "c_par", "ota_gain", "ota_offset", "quant_offset", "noise_sigma"]
-    + ["delta_00", "delta_01", "delta_10", "delta_11", "swap_offset", "reset_offset"]
+    + [f"delta_{bit}{chop}{before}" for bit in (0, 1) for chop in (0, 1) for before in (0, 1)]
+    + ["swap_gain", "swap_offset", "reset_offset"]
 )
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 

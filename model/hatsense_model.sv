@@ -15,7 +15,7 @@ module hatsense_model (
     localparam real T_SPAN    = 100.0;
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real CHARGE    = 1.602176634e-19;
-    localparam int  NKEYS     = 92;
+    localparam int  NKEYS     = 97;
 
     // Parameter table
     string  keys   [0:NKEYS-1];
@@ -30,8 +30,8 @@ module hatsense_model (
     real trim_scale [0:63];
     real c_vbe, c_ptat, c_int, c_par;
     real ota_gain, ota_offset, quant_offset, noise_sigma;
-    real delta [0:1][0:1];
-    real swap_offset, reset_offset;
+    real delta [0:1][0:1][0:1];
+    real swap_gain, swap_offset, reset_offset;
 
     integer seed = 1;
     real    noise_scale = 1.0;
@@ -42,6 +42,7 @@ module hatsense_model (
     real  tj_1, tj_p, vbe_1, vbe_p, delta_vbe;
     real  step_ptat, step_vbe;
     logic chop_previous = 1'b0;
+    logic bit_previous = 1'b0;
     bit   loaded = 0;
 
     function automatic bit is_digit(byte ch);
@@ -99,7 +100,9 @@ module hatsense_model (
         keys[k] = "quant_offset"; k++;
         keys[k] = "noise_sigma";  k++;
         for (int b = 0; b < 2; b++)
-            for (int c = 0; c < 2; c++) begin keys[k] = $sformatf("delta_%0d%0d", b, c); k++; end
+            for (int c = 0; c < 2; c++)
+                for (int p = 0; p < 2; p++) begin keys[k] = $sformatf("delta_%0d%0d%0d", b, c, p); k++; end
+        keys[k] = "swap_gain";    k++;
         keys[k] = "swap_offset";  k++;
         keys[k] = "reset_offset"; k++;
         if (k != NKEYS) $fatal(1, "hatsense_model: key table holds %0d keys, not %0d", k, NKEYS);
@@ -175,7 +178,9 @@ module hatsense_model (
         quant_offset = value_of("quant_offset");
         noise_sigma  = value_of("noise_sigma");
         for (int b = 0; b < 2; b++)
-            for (int c = 0; c < 2; c++) delta[b][c] = value_of($sformatf("delta_%0d%0d", b, c));
+            for (int c = 0; c < 2; c++)
+                for (int p = 0; p < 2; p++) delta[b][c][p] = value_of($sformatf("delta_%0d%0d%0d", b, c, p));
+        swap_gain    = value_of("swap_gain");
         swap_offset  = value_of("swap_offset");
         reset_offset = value_of("reset_offset");
         if (c_int <= 0.0 || ota_gain <= 0.0)
@@ -241,10 +246,10 @@ module hatsense_model (
         if (!loaded) disable transfer;
         update_operating_point();
 
-        // Reset in cycle 0, mirror v about vg at the chop flip, each with the
-        // offset that the switches leave
+        // Reset in cycle 0, mirror v about vg at the chop flip, each with what
+        // the switches and the plates' parasitics leave
         if (rst_int) v = 0.0;
-        if (chop != chop_previous) v = -v + swap_offset;
+        if (chop != chop_previous) v = -(1.0 + swap_gain) * v + swap_offset;
         chop_previous = chop;
 
         // Transfer C_ptat (b = 0) or C_vbe (b = 1)
@@ -255,8 +260,9 @@ module hatsense_model (
             + h_s(c_s) * (chop_sign * (1.0 - b) * (c_ptat / c_int) * delta_vbe
                           - chop_sign * b * (c_vbe / c_int) * vbe_1
                           + (c_s / c_int) * ota_offset)
-            + delta[bs][chop] + (rst_int ? reset_offset : 0.0)
+            + delta[bs][chop][bit_previous] + (rst_int ? reset_offset : 0.0)
             + noise_sigma * noise_scale * gaussian();
+        bit_previous = bs;
     end
 
 endmodule

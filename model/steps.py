@@ -17,12 +17,23 @@ KELVIN = 273.15
 T_REFERENCE = 300.15
 
 SETTLE = 4
-CYCLES = 32
-FLIP = 16
-# Read vint in ph1 after each transfer, where mod_run reads its residue
-HOLD_PHASE = 0.45
+CYCLES = 40
+# chop rises, falls and rises again, so two swaps from 0 to 1 see two levels of vint
+FLIPS = (10, 20, 30)
+LAST_FLIP_RANGE = range(26, 35)
+SWAP_SPREAD = 20e-3
+# hs_quant stays on vint and makes its own decision. Where vint lies this
+# close to vq that decision may differ from the forced one, and its kickback
+# and timing with it, so that cycle and the next are left out.
+DECISION_MARGIN = 5e-3
+# Read vint at the end of each ph2, once the transfer has settled and before
+# the next decision, whose steering moves vint for a while in ph1
+END_PHASE = -0.02
 
-KEYS = ("delta_00", "delta_01", "delta_10", "delta_11", "swap_offset", "reset_offset")
+# delta_BCP is the term of a transfer with bit B in chop state C after bit P
+COMBINATIONS = tuple((bit, chop, before) for bit in (0, 1) for chop in (0, 1) for before in (0, 1))
+KEYS = tuple(f"delta_{bit}{chop}{before}" for bit, chop, before in COMBINATIONS) \
+    + ("swap_gain", "swap_offset", "reset_offset")
 
 
 class StepError(Exception):
@@ -32,9 +43,10 @@ class StepError(Exception):
 def operating_point(values, celsius):
     """VBE_A at one unit and delta VBE at trim code 32 from a parameter set."""
     kelvin = celsius + KELVIN
-    t_1 = (kelvin + values["rth"] * (values["power1_c0"] + values["power1_c1"] * (kelvin - T_REFERENCE) / 100)
+    ambient = (kelvin - T_REFERENCE) / 100
+    t_1 = (kelvin + values["rth"] * (values["power1_c0"] + values["power1_c1"] * ambient)
            - T_REFERENCE) / 100
-    t_p = (kelvin + values["rth"] * (values["powerp_c0"] + values["powerp_c1"] * (kelvin - T_REFERENCE) / 100)
+    t_p = (kelvin + values["rth"] * (values["powerp_c0"] + values["powerp_c1"] * ambient)
            - T_REFERENCE) / 100
     vbe_1 = sum(values[f"vbe1_c{index}"] * t_1 ** index for index in range(4))
     vbe_p = sum(values[f"vbep_c{index}"] * t_p ** index for index in range(4))
@@ -57,84 +69,142 @@ def ideal_step(values, v, bit, chop, vbe_1, delta):
     return g_s * v + h_s * charge / values["c_int"]
 
 
-def decisions(values, celsius, settle=SETTLE, cycles=CYCLES, flip=FLIP):
-    """Decisions and bits of the ideal loop, so the stand-in keeps vint in its running range.
+def chop_states(flips, settle=SETTLE, cycles=CYCLES):
+    """chop of every cycle, toggled at each converting cycle of flips."""
+    states, level = [], 0
+    for cycle in range(settle + cycles):
+        if cycle - settle in flips:
+            level = 1 - level
+        states.append(level)
+    return states
+
+
+def loop(values, celsius, flips, settle=SETTLE, cycles=CYCLES):
+    """Decisions, bits and vint before each swap of the ideal loop.
 
     A decision is 1 for vint above vq. The bit of a cycle is its decision in
     the sign of the chop before it, as hs_ctrl takes it.
     """
     vbe_1, delta = operating_point(values, celsius)
+    chops = chop_states(flips, settle, cycles)
     v, chop_before = 0.0, 0
-    made, bits = [], []
+    made, bits, swapped = [], [], {}
     for cycle in range(settle + cycles):
         decision = int(v > 0)
         bit = decision ^ chop_before
-        chop = int(cycle >= settle + flip)
+        chop = chops[cycle]
         if cycle <= settle:
             v = 0.0
         if chop != chop_before:
+            swapped[cycle] = v
             v = -v
         chop_before = chop
         v = ideal_step(values, v, bit, chop, vbe_1, delta)
         made.append(decision)
         bits.append(bit)
-    return made, bits
+    return made, bits, swapped
+
+
+def schedule(values, celsius):
+    """Flips whose two swaps from 0 to 1 meet vint as far apart as the loop allows."""
+    best = None
+    for last in LAST_FLIP_RANGE:
+        flips = FLIPS[:-1] + (last,)
+        made, bits, swapped = loop(values, celsius, flips)
+        rises = [swapped[SETTLE + flips[0]], swapped[SETTLE + flips[2]]]
+        if best is None or abs(rises[0] - rises[1]) > best[0]:
+            best = (abs(rises[0] - rises[1]), flips, made, bits)
+    return best[1:]
 
 
 def held_levels(path, total):
-    """vint - vg held in ph1 of every cycle from 0 to total."""
+    """vint - vg at the end of the ph2 of every cycle before cycle total."""
     wave = bitstream.load(path, ["v(xdut.vint)", "v(xdut.vg)"])
-    moments = drive.FIRST_EDGE + (np.arange(total + 1) + HOLD_PHASE) * drive.PERIOD
+    moments = drive.FIRST_EDGE + (np.arange(total + 1) + END_PHASE) * drive.PERIOD
     if not wave["time"][0] < moments[0] or not moments[-1] < wave["time"][-1]:
         raise StepError(f"{path}: the run does not cover every cycle")
     return np.interp(moments, wave["time"], wave["v(xdut.vint)"] - wave["v(xdut.vg)"])
 
 
-def fit_terms(values, celsius, held, bits, settle=SETTLE, flip=FLIP):
+def fit_terms(values, celsius, held, bits, chops, settle=SETTLE):
     """The measured terms of the cycle equation from the held levels of a run.
 
-    Each transfer's error is what the run did beyond the cycle equation. The
-    reset cycle and the flip cycle add their own offset to it.
+    held[k] is vint at the end of cycle k - 1, after its transfer. A
+    transfer's term is what it added beyond the cycle equation, averaged over
+    the cycles of its bit, chop state and bit before, leaving out the cycles
+    that follow a decision on vint within DECISION_MARGIN of vq. A
+    combination that the run never met takes the mean of its bit and chop
+    state. The reset cycle
+    adds its own offset, and each swap from chop 0 to 1 a gain and an offset
+    on vint, fitted through the two swaps of the run.
     """
     vbe_1, delta = operating_point(values, celsius)
-    errors = {}
-    special = {}
+    errors, swaps = {}, []
+    reset_error = None
     for cycle in range(settle, len(bits)):
-        chop = int(cycle >= settle + flip)
+        chop = chops[cycle]
         start = 0.0 if cycle == settle else held[cycle]
-        if cycle == settle + flip:
+        flipped = cycle > settle and chop != chops[cycle - 1]
+        if flipped:
             start = -start
         error = held[cycle + 1] - ideal_step(values, start, bits[cycle], chop, vbe_1, delta)
-        if cycle in (settle, settle + flip):
-            special[cycle] = (bits[cycle], chop, error)
+        key = (bits[cycle], chop, bits[cycle - 1])
+        near = cycle > settle + 1 and min(abs(held[cycle]), abs(held[cycle - 1])) < DECISION_MARGIN
+        if cycle == settle:
+            reset_error = (key, error)
+        elif near:
+            continue
+        elif flipped:
+            if chop == 1:
+                swaps.append((key, held[cycle], error))
         else:
-            errors.setdefault((bits[cycle], chop), []).append(error)
-    missing = [key for key in ((0, 0), (0, 1), (1, 0), (1, 1)) if key not in errors]
+            errors.setdefault(key, []).append(error)
+    pairs = {}
+    for (bit, chop, _), found in errors.items():
+        pairs.setdefault((bit, chop), []).extend(found)
+    missing = [pair for pair in ((0, 0), (0, 1), (1, 0), (1, 1)) if pair not in pairs]
     if missing:
         raise StepError(f"no transfer with bit {missing[0][0]} and chop {missing[0][1]}")
-    terms = {f"delta_{bit}{chop}": float(np.mean(errors[(bit, chop)])) for bit, chop in errors}
-    spread = max(float(np.std(errors[key])) for key in errors)
-    bit, chop, error = special[settle]
-    terms["reset_offset"] = error - terms[f"delta_{bit}{chop}"]
-    bit, chop, error = special[settle + flip]
-    g_s, _ = factors(values, values["c_vbe"] if bit else values["c_ptat"])
-    terms["swap_offset"] = (error - terms[f"delta_{bit}{chop}"]) / g_s
+    terms = {}
+    for bit, chop, before in COMBINATIONS:
+        found = errors.get((bit, chop, before), pairs[(bit, chop)])
+        terms[f"delta_{bit}{chop}{before}"] = float(np.mean(found))
+    spread = max(float(np.std(found)) for found in errors.values())
+
+    key, error = reset_error
+    terms["reset_offset"] = float(error - terms["delta_{}{}{}".format(*key)])
+
+    # Fit -(1 + gain) v + offset through the two swaps
+    if len(swaps) != 2:
+        raise StepError(f"{len(swaps)} swaps from chop 0 to 1, two are needed")
+    levels = np.array([level for _, level, _ in swaps])
+    if abs(levels[0] - levels[1]) < SWAP_SPREAD:
+        raise StepError(f"the two swaps met vint {1e3 * abs(levels[0] - levels[1]):.1f} mV apart, "
+                        f"under {1e3 * SWAP_SPREAD:.0f} mV")
+    extra = []
+    for key, level, error in swaps:
+        g_s, _ = factors(values, values["c_vbe"] if key[0] else values["c_ptat"])
+        extra.append((error - terms["delta_{}{}{}".format(*key)]) / g_s)
+    gain = -(extra[0] - extra[1]) / (levels[0] - levels[1])
+    terms["swap_gain"] = float(gain)
+    terms["swap_offset"] = float(extra[0] + gain * levels[0])
     return terms, spread
 
 
 def measure(values, celsius, folder, environ=None):
-    """Run the macro with the stand-in quantizer at the corner and fit the measured terms.
+    """Run the macro with forced decisions at the corner and fit the measured terms.
 
     Returns the terms, the largest spread of one term's errors, and the path of the run.
     """
-    made, bits = decisions(values, celsius)
+    flips, made, bits = schedule(values, celsius)
     os.makedirs(folder, exist_ok=True)
-    record = macro.run(folder, "steps", {"cycles": CYCLES, "settle": SETTLE, "flip": FLIP,
-                                         "decisions": made}, environ)
+    record = macro.run(folder, "steps", {"cycles": CYCLES, "settle": SETTLE, "flip": None,
+                                         "flips": list(flips), "decisions": made}, environ)
     wave = bitstream.load(record, ["v(clk)", "v(bs)"])
     seen = bitstream.sample_bits(wave["time"], wave["v(clk)"], wave["v(bs)"], SETTLE + CYCLES)
     if list(seen[SETTLE:]) != bits[SETTLE:]:
         raise StepError(f"{record}: bs ran {''.join(map(str, seen[SETTLE:]))}, "
                         f"the decisions asked for {''.join(map(str, bits[SETTLE:]))}")
-    terms, spread = fit_terms(values, celsius, held_levels(record, SETTLE + CYCLES), bits)
+    chops = chop_states(flips)
+    terms, spread = fit_terms(values, celsius, held_levels(record, SETTLE + CYCLES), bits, chops)
     return terms, spread, record

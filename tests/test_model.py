@@ -103,14 +103,14 @@ def reference_record(params, temperature, chop_cycle=100, trim=32):
     """The architecture's cycle equation stepped in Python with the record's stimulus."""
     p, vbe_1, delta = operating_point(params, temperature, trim)
     c_int, gain = p["c_int"], p["ota_gain"]
-    v, bs, chop_previous, bits = 0.0, 0, 0, ""
+    v, bs, chop_previous, bit_previous, bits = 0.0, 0, 0, 0, ""
     for cycle in range(204):
         bs = int(v > p["quant_offset"]) ^ chop_previous
         chop = int(cycle >= 4 + chop_cycle)
         if cycle <= 4:
             v = 0.0
         if chop != chop_previous:
-            v = -v + p["swap_offset"]
+            v = -(1 + p["swap_gain"]) * v + p["swap_offset"]
         chop_previous = chop
         c = -1.0 if chop else 1.0
         c_s = p["c_vbe"] if bs else p["c_ptat"]
@@ -119,7 +119,8 @@ def reference_record(params, temperature, chop_cycle=100, trim=32):
         v = g_s * v + h_s * (c * (1 - bs) * p["c_ptat"] / c_int * delta
                              - c * bs * p["c_vbe"] / c_int * vbe_1
                              + c_s / c_int * p["ota_offset"]) \
-            + p[f"delta_{bs}{chop}"] + (p["reset_offset"] if cycle <= 4 else 0.0)
+            + p[f"delta_{bs}{chop}{bit_previous}"] + (p["reset_offset"] if cycle <= 4 else 0.0)
+        bit_previous = bs
         if cycle >= 4:
             bits += str(bs)
     return bits, v
@@ -127,8 +128,9 @@ def reference_record(params, temperature, chop_cycle=100, trim=32):
 
 def test_record_follows_cycle_equation(folder):
     rough = variant(folder, "rough", ota_gain=300.0, ota_offset=-3e-3, quant_offset=5e-3,
-                    c_par=150e-15, delta_00=1.5e-3, delta_01=-0.7e-3, delta_10=0.4e-3,
-                    delta_11=-2.2e-3, swap_offset=3.1e-3, reset_offset=-1.3e-3)
+                    c_par=150e-15, delta_000=1.5e-3, delta_001=1.1e-3, delta_010=-0.7e-3,
+                    delta_011=-0.2e-3, delta_100=0.4e-3, delta_101=0.9e-3, delta_110=-2.2e-3,
+                    delta_111=-1.6e-3, swap_gain=0.024, swap_offset=3.1e-3, reset_offset=-1.3e-3)
     for params in (EXAMPLE, rough):
         for temperature, chop_cycle in ((-40.0, 100), (27.0, 200), (125.0, 100)):
             bits, v = reference_record(params, temperature, chop_cycle)

@@ -25,10 +25,10 @@ PARAMETERS = {"c_ptat": 15.0, "c_vbe": 2.0, "c_int": 12.0}
 
 
 def write_record(path, residue):
-    """A record whose vint - vg steps to residue halfway through the last ph1."""
+    """A record whose vint - vg steps to residue in the last counted ph2."""
     end = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES + 0.6) * drive.PERIOD
     time = np.linspace(0.0, end, 2001)
-    middle = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES + 0.2) * drive.PERIOD
+    middle = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES - 0.3) * drive.PERIOD
     vg = np.full_like(time, 0.55)
     vint = vg + np.where(time > middle, residue, -residue)
     with open(path, "w") as handle:
@@ -46,7 +46,7 @@ def test_residue_corrected_count():
     assert corrected == pytest.approx(77.25)
 
 
-def test_end_residue_read_in_last_ph1(tmp_path):
+def test_end_residue_read_after_last_transfer(tmp_path):
     print("the residue is read after the last counted transfer, with its sign")
     assert mod_run.end_residue(write_record(tmp_path / "a.txt", 0.031)) == pytest.approx(0.031)
     assert mod_run.end_residue(write_record(tmp_path / "b.txt", -0.012)) == pytest.approx(-0.012)
