@@ -68,8 +68,9 @@ cl15 bs 0 10f
 .control
 save v(clk) v(chop) v(rst_int) v(qa) v(qb) v(clk_q) v(bs) v(sel_a) v(sel_b) v(p_vg) v(p_inv)
 + v(v_vg) v(v_inv) v(v_lo) v(v_hi_n) v(i_nor) v(i_nor_n) v(i_swp) v(i_swp_n) v(rst) v(rst_n)
-+ v(xdut.ph1) v(xdut.ph2) i(vquant) i(vctrl)
-tran 1n 26u 0 10n
++ v(xdut.ph1) v(xdut.ph2) v(xdut.ph1_early) v(xdut.ph2_early) v(vg) i(vquant) i(vctrl)
+* The run goes on 50 ns past the last rising clk edge, so the end of ph2 in cycle 25 is seen.
+tran 1n 26.05u 0 10n
 
 * stop on a transient that ended early
 let end_time = time[length(time) - 1]
@@ -92,6 +93,10 @@ meas tran ph2_fall when v(xdut.ph2)=$&half td=5.9u fall=1
 meas tran ph1_rise when v(xdut.ph1)=$&half td=5.9u rise=1
 meas tran clk_q_rise when v(clk_q)=$&half td=5.9u rise=1
 meas tran clk_q_fall when v(clk_q)=$&half td=5.4u fall=1
+meas tran ph1_early_fall when v(xdut.ph1_early)=$&half td=5.4u fall=1
+meas tran ph2_early_rise when v(xdut.ph2_early)=$&half td=5.4u rise=1
+meas tran ph2_early_fall when v(xdut.ph2_early)=$&half td=5.9u fall=1
+meas tran ph1_early_rise when v(xdut.ph1_early)=$&half td=5.9u rise=1
 
 * measure the C_int swap gaps at both chop flips
 meas tran nor_fall when v(i_nor)=$&half td=9.9u fall=1
@@ -109,6 +114,10 @@ let running = time ge 2u
 let overlaps = 0
 if vecmax(running*v(xdut.ph1)*v(xdut.ph2)) > quarter
   echo "overlap of ph1 and ph2"
+  let overlaps = overlaps + 1
+end
+if vecmax(running*v(xdut.ph1_early)*v(xdut.ph2_early)) > quarter
+  echo "overlap of ph1_early and ph2_early"
   let overlaps = overlaps + 1
 end
 if vecmax(running*v(i_nor)*v(i_swp)) > quarter
@@ -178,6 +187,150 @@ while k < 26
     end
   end
   let k = k + 1
+end
+
+* count select changes while C_ptat's right plate floats, from cycle 2 on
+* The plate counts as held only while p_vg or p_inv is above 90 % of VDD, so a
+* select that moves on a switch edge counts as floating.
+echo "counting select changes on a floating C_ptat"
+let held = (v(p_vg) gt 0.9*supply) | (v(p_inv) gt 0.9*supply)
+let floating = running[1,points-1]*(((1 - held[1,points-1]) + (1 - held[0,points-2])) gt 0)
+let float_moves = floating*(moved_a + moved_b)
+let steering_float_changes = mean(float_moves)*length(float_moves)
+if steering_float_changes > 0
+  echo "sel_a or sel_b moved $&steering_float_changes times on a floating C_ptat"
+end
+
+* check the plate order at every phase end from cycle 2 on
+* A right plate switch (NMOS to vg, or to vinv, which the OTA holds at vg in ph2)
+* counts as open only once its gate is down to vg, where its VGS is zero. A left
+* plate switch counts as open from the first 10 % of its gate edge (v_lo below
+* 90 % of VDD, v_hi_n above 10 %). Its source can sit anywhere from VSS to vbe,
+* so this is its earliest possible opening, and each margin is a lower bound.
+* SV4 between vbe and C_vbe is the only switch on vbe, the left plate of C_ptat,
+* so it counts as the signal side of C_ptat as well.
+echo "checking the plate order"
+meas tran vg_level avg v(vg) from=2u to=26u
+let vg_open = vg_level
+let lo_open = 0.9*supply
+let hi_open = 0.1*supply
+let plate_order_violations = 0
+let margin_vbe = 1e6
+let margin_ptat = 1e6
+let phase_ends = 0
+let n = 5
+while n < 53
+  let edge = n*500n
+  let limit = edge + 30n
+  let last_vbe = -1
+  let last_ptat = -1
+  let first_signal = 1
+  let first_hi = 1
+
+  * find where the right plates open
+  let level = 0
+  meas tran level find v(v_vg) at=$&edge
+  if level > half
+    let opened = -1
+    meas tran opened when v(v_vg)=$&vg_open td=$&edge fall=1
+    if (opened > edge) & (opened < limit) & (opened > last_vbe)
+      let last_vbe = opened
+    end
+    if (opened < edge) | (opened > limit)
+      let last_vbe = 1
+    end
+  end
+  let level = 0
+  meas tran level find v(v_inv) at=$&edge
+  if level > half
+    let opened = -1
+    meas tran opened when v(v_inv)=$&vg_open td=$&edge fall=1
+    if (opened > edge) & (opened < limit) & (opened > last_vbe)
+      let last_vbe = opened
+    end
+    if (opened < edge) | (opened > limit)
+      let last_vbe = 1
+    end
+  end
+  let level = 0
+  meas tran level find v(p_vg) at=$&edge
+  if level > half
+    let opened = -1
+    meas tran opened when v(p_vg)=$&vg_open td=$&edge fall=1
+    if (opened > edge) & (opened < limit) & (opened > last_ptat)
+      let last_ptat = opened
+    end
+    if (opened < edge) | (opened > limit)
+      let last_ptat = 1
+    end
+  end
+  let level = 0
+  meas tran level find v(p_inv) at=$&edge
+  if level > half
+    let opened = -1
+    meas tran opened when v(p_inv)=$&vg_open td=$&edge fall=1
+    if (opened > edge) & (opened < limit) & (opened > last_ptat)
+      let last_ptat = opened
+    end
+    if (opened < edge) | (opened > limit)
+      let last_ptat = 1
+    end
+  end
+
+  * find where the left plate of C_vbe leaves VSS or vbe
+  let level = 1
+  meas tran level find v(v_lo) at=$&edge
+  if level > half
+    let opened = -1
+    meas tran opened when v(v_lo)=$&lo_open td=$&edge fall=1
+    if (opened > edge) & (opened < limit)
+      let first_signal = opened
+    else
+      let first_signal = -1
+    end
+  end
+  let level = 1
+  meas tran level find v(v_hi_n) at=$&edge
+  if level < half
+    let opened = -1
+    meas tran opened when v(v_hi_n)=$&hi_open td=$&edge rise=1
+    if (opened > edge) & (opened < limit)
+      let first_hi = opened
+    else
+      let first_hi = -1
+    end
+    if first_hi < first_signal
+      let first_signal = first_hi
+    end
+  end
+
+  * compare, a missing or unfinished edge counts as a violation
+  let time_ns = edge*1e9
+  if (last_vbe < 0) | (last_ptat < 0) | (first_signal eq 1)
+    echo "phase end at $&time_ns ns: a plate of C_vbe or C_ptat was on neither side"
+    let plate_order_violations = plate_order_violations + 1
+  else
+    let gap_vbe = (first_signal - last_vbe)*1e9
+    if gap_vbe < margin_vbe
+      let margin_vbe = gap_vbe
+    end
+    if gap_vbe < 1
+      echo "phase end at $&time_ns ns: C_vbe left plate opens $&gap_vbe ns after its right plate"
+      let plate_order_violations = plate_order_violations + 1
+    end
+    if first_hi < 1
+      let gap_ptat = (first_hi - last_ptat)*1e9
+      if gap_ptat < margin_ptat
+        let margin_ptat = gap_ptat
+      end
+      if gap_ptat < 1
+        echo "phase end at $&time_ns ns: SV4 opens $&gap_ptat ns after the right plate of C_ptat"
+        let plate_order_violations = plate_order_violations + 1
+      end
+    end
+  end
+  let phase_ends = phase_ends + 1
+  let n = n + 1
 end
 
 * compare every select with its equation, mid ph1 and mid ph2
@@ -321,6 +474,16 @@ echo "clk_q_fall_after_ph1_ns = $&clk_q_fall_after_ph1_ns"
 echo "gap_swap_to_ns = $&gap_swap_to_ns"
 echo "gap_swap_back_ns = $&gap_swap_back_ns"
 echo "bs_valid_ns = $&bs_valid_ns"
+let gap_early_ph1_ph2_ns = (ph2_early_rise - ph1_early_fall)*1e9
+let gap_early_ph2_ph1_ns = (ph1_early_rise - ph2_early_fall)*1e9
+echo "gap_early_ph1_ph2_ns = $&gap_early_ph1_ph2_ns"
+echo "gap_early_ph2_ph1_ns = $&gap_early_ph2_ph1_ns"
+echo "vg_level = $&tran1.vg_level"
+echo "phase_ends = $&tran1.phase_ends"
+echo "plate_order_margin_vbe_ns = $&tran1.margin_vbe"
+echo "plate_order_margin_ptat_ns = $&tran1.margin_ptat"
+echo "plate_order_violations = $&tran1.plate_order_violations"
+echo "steering_float_changes = $&tran1.steering_float_changes"
 echo "select_checks = $&tran2.checks"
 echo "wrong_selects = $&wrong_selects"
 echo "overlaps = $&overlaps"

@@ -3,12 +3,26 @@
 .subckt hs_ctrl VDD VSS clk rst_int chop qa qb clk_q bs sel_a sel_b p_vg p_inv v_vg v_inv
 + v_lo v_hi_n i_nor i_nor_n i_swp i_swp_n rst rst_n
 
-* non-overlapping phases
-* Each phase waits for the other's RC-delayed copy to fall. About 45 kOhm and 100 fF
-* keep ph1 at least 3 ns after the rising clk edge.
+* late clock for the signal-side phases
+* ph1 and ph2 run from clk_late, one RC delay (45 kOhm, 36 fF, about 2 ns)
+* behind clk, while the early copies of the plate switches to vg and vinv end
+* at the clk edge itself. Every right plate is then open before its left plate
+* moves off vbe or VSS, so the left plate switch charge stays off the sampled
+* charge. The resistor is a transmission gate like those of the phases below.
 xclk_n clk_n clk VDD VSS sg13g2_inv_1
-xph1_raw ph1_raw clk_n ph2_late_n VDD VSS sg13g2_nor2b_1
-xph2_raw ph2_raw clk ph1_late_n VDD VSS sg13g2_nor2b_1
+xr_clkn clk VDD clk_rc VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
+xr_clkp clk VSS clk_rc VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 m=1
+xc_clk clk_rc VSS cap_cmim w=4.9u l=4.9u m=1
+xclk_sq clk_sq clk_rc VDD VSS sg13g2_inv_1
+xclk_late clk_late clk_sq VDD VSS sg13g2_inv_1
+xclk_late_n clk_late_n clk_late VDD VSS sg13g2_inv_1
+
+* non-overlapping phases
+* Each phase waits for the other's RC-delayed copy to fall. About 45 kOhm and 85 fF
+* keep ph1 at least 3 ns after the rising clk_late edge. The cap was cut from 100 fF
+* when clk_late came in, to keep the gap of the early phases under 10 ns at slow_cold.
+xph1_raw ph1_raw clk_late_n ph2_late_n VDD VSS sg13g2_nor2b_1
+xph2_raw ph2_raw clk_late ph1_late_n VDD VSS sg13g2_nor2b_1
 xph1 ph1 ph1_raw VDD VSS sg13g2_buf_2
 xph2 ph2 ph2_raw VDD VSS sg13g2_buf_2
 * The resistor of each RC is an always-on transmission gate of long devices,
@@ -16,10 +30,10 @@ xph2 ph2 ph2_raw VDD VSS sg13g2_buf_2
 * stopped whole-circuit transients on "timestep too small".
 xr_ph1n ph1 VDD ph1_rc VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
 xr_ph1p ph1 VSS ph1_rc VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 m=1
-xc_ph1 ph1_rc VSS cap_cmim w=8.2u l=8.2u m=1
+xc_ph1 ph1_rc VSS cap_cmim w=7.5u l=7.5u m=1
 xr_ph2n ph2 VDD ph2_rc VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
 xr_ph2p ph2 VSS ph2_rc VDD sg13_lv_pmos w=0.15u l=0.6u ng=1 m=1
-xc_ph2 ph2_rc VSS cap_cmim w=8.2u l=8.2u m=1
+xc_ph2 ph2_rc VSS cap_cmim w=7.5u l=7.5u m=1
 * Square up each RC node with three inverters before it clocks a gate or a
 * latch. A single inverter left a slow edge on ph1_late_n, across which the
 * swap latch fought itself and the transient stopped on "timestep too small".
@@ -68,11 +82,16 @@ xset_done set_done set_n b_n VDD VSS sg13g2_nor2_1
 xreset_done reset_done reset_n b VDD VSS sg13g2_nor2_1
 xvalid valid set_done reset_done VDD VSS sg13g2_or2_1
 
+* early phases for the right plate switches
+* Each rises with its phase and falls at the clk edge that ends it.
+xph1_early ph1_early ph1 clk VDD VSS sg13g2_and2_1
+xph2_early ph2_early ph2 clk_n VDD VSS sg13g2_and2_1
+
 * right plate switches
-xp_vg p_vg ph2 b ph1 VDD VSS sg13g2_a21o_1
-xp_inv p_inv ph2 b_n VDD VSS sg13g2_and2_1
-xv_vg v_vg ph2 b_n ph1 VDD VSS sg13g2_a21o_1
-xv_inv v_inv ph2 b VDD VSS sg13g2_and2_1
+xp_vg p_vg ph2_early b ph1_early VDD VSS sg13g2_a21o_1
+xp_inv p_inv ph2_early b_n VDD VSS sg13g2_and2_1
+xv_vg v_vg ph2_early b_n ph1_early VDD VSS sg13g2_a21o_1
+xv_inv v_inv ph2_early b VDD VSS sg13g2_and2_1
 
 * left plate switches of C_vbe
 xe e b c VDD VSS sg13g2_xor2_1
@@ -125,6 +144,11 @@ xi_swp_n i_swp_n i_swp VDD VSS sg13g2_inv_1
 
 * estimated wire loads, about 20 um of Metal1 and Metal2 a net
 cw_clk_n clk_n VSS 2f
+cw_clk_sq clk_sq VSS 2f
+cw_clk_late clk_late VSS 2f
+cw_clk_late_n clk_late_n VSS 2f
+cw_ph1_early ph1_early VSS 2f
+cw_ph2_early ph2_early VSS 2f
 cw_ph1_raw ph1_raw VSS 2f
 cw_ph2_late_n ph2_late_n VSS 2f
 cw_ph2_raw ph2_raw VSS 2f
