@@ -40,3 +40,8 @@ tt         1.87         1.86         3.99 to 4.02  6.07 to 6.23  0           0
 slow_cold  2.87         2.86         6.10 to 6.13  9.30 to 9.74  0           0
 fast_hot   1.63         1.63         3.47 to 3.50  5.26 to 5.27  0           0
 =========  ===========  ===========  ============  ============  ==========  ========
+
+In the whole macro (`signoff sim` of supply, schematic leaves with hs_quant
+and hs_ota extracted) the supply current at tt is 39.00 uA, against 38.98 uA
+with the old hs_ctrl in the same run, and 25.06 uA at slow_cold. No part of
+either run stopped on "timestep too small".
