@@ -45,6 +45,6 @@ In the whole macro (`signoff sim` of supply, schematic leaves with hs_quant
 and hs_ota extracted) the supply current at tt is 39.00 uA, against 38.98 uA
 with the old hs_ctrl in the same run, and 25.06 uA at slow_cold. No part of
 either run stopped on "timestep too small". The 200 cycles of mod_run at tt
-give a count of 77 and a count_error of 0.20. Three of its eleven parts
+give a count of 77 and a count_error of 0.20. Three of its twelve parts
 stopped once on "timestep too small" in the clock driver of the bench
 (xdrive.clk_r, xdrive.clk_b) and passed when run again.
