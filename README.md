@@ -46,21 +46,35 @@ transients in doc/failures/).
 
 ## Model and logic
 
-The model bench (benches/model.py) runs at each corner. It simulates
-hs_frontend with hs_bias at ten temperatures and at all 64 trim codes,
-hs_ota in its integrator configuration, and .noise of the front end, the OTA
-and the vg reference, and reads the capacitors of hs_scnet from the netlist
-(model/fit.py, model/blocks.py). The fitted parameter file drives the model
-(model/hatsense_model.sv), which runs with hs_decim in Icarus
-(model/model_tb.sv, model/evaluate.py). The bench trims the model at 27 C with
-the datasheet's procedure, sweeps it from -40 C to 125 C in steps of 5 C on
-both ranges, measures its resolution with 30 seeded conversions, and
-compares it with its own 200-cycle transistor record of the macro. A and B,
-the trim target and the trim step are fixed for every part. They come from
-the typical corner's model by `make transfer`, which writes the generated
-files model/transfer.json and model/typical_params.txt. The schematic runs
-npn13G2 without self-heating, because self-heating stalls the transient at
-zero current, so the model adds it from the kit's thermal resistance.
+The model (model/hatsense_model.sv) steps the integrator once a cycle with
+the architecture's cycle equation and the terms that the transistors add to
+it. Its parameters come from block simulations at each corner
+(model/fit.py, model/blocks.py): hs_frontend with hs_bias at ten
+temperatures and all 64 trim codes (VBE at one unit and delta-VBE, each a
+cubic in the junction temperature, delta-VBE fitted on its own), the
+capacitors of hs_scnet read from the netlist, hs_ota's gain and offset in
+its integrator configuration, and .noise of the front end, the OTA and the
+vg reference. A 44-cycle run of the macro with forced decisions
+(model/steps.py) measures what each transfer adds to vint beyond the
+equation, by bit, chop state and the bit before, and what the integrator
+reset and the C_int swap leave. hs_quant stays on vint in that run and only
+the value of its decision is forced, so its load and kickback are the
+macro's own.
+
+mod_run runs the macro's 200-cycle record and, beside it, fits the model at
+its corner and runs it over the same cycles, so one transistor record a
+corner gives both the count and the model's agreement. Both sides run
+npn13G2 without self-heating there, because self-heating stalls the
+transient at zero current. The model bench (benches/model.py) fits the model
+again with the kit's thermal resistance of npn13G2, runs it with hs_decim
+in Icarus (model/model_tb.sv, model/evaluate.py), trims it with the
+datasheet's procedure for 30 noise seeds and a die 0.1 C above and below
+27 C, and sweeps every trim code that was chosen from -40 C to 125 C, on a
+1 C grid for fine and a 0.25 C grid for coarse conversions. fine_error_c and
+coarse_error_c are the worst over all of them. A and B, the trim target and
+the trim step are fixed for every part. They come from the typical corner's
+model by `make transfer`, which writes the generated files
+model/transfer.json and model/typical_params.txt.
 
 ## Results
 
@@ -128,7 +142,7 @@ of the checkout:
 
 | command | what it does |
 | --- | --- |
-| `make conversion` | netlists and draws the cells and runs one 200-cycle conversion at typical, printing the count and mu (18.6 minutes on a clean clone, alone on the machine) |
+| `make conversion` | netlists and draws the cells, runs one 200-cycle conversion at typical with the model fitted beside it, prints its progress a part at a time, and ends with the count, mu and the reading in degrees |
 | `make test` | netlists the schematics, draws the layouts and runs the project's tests (pytest) |
 | `make layout` | draws hs_quant and hs_ota into build/layout/ |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn cells (doc/layout_rules.rst) |
@@ -138,6 +152,8 @@ of the checkout:
 | `make figures` | redraws the schematic and layout pictures in doc/ |
 | `make transfer` | fits A, B, the trim target and the trim step on the typical corner's model and writes model/transfer.json and model/typical_params.txt |
 | `make model_checks` | runs the model with OTA offsets and 3-sigma mismatch, and trims it at the crossed corners, outside CI (doc/model_checks.rst) |
+| `make agreement` | compares the model with the transistors over mod_run's record at a second temperature of each corner, outside CI (doc/model_checks.rst) |
+| `make trim_mismatch` | sweeps the trim of 30 fixed-seed mismatch samples at slow_cold, outside CI (doc/trim.rst) |
 | `make logic` | runs hs_decim's self-checking testbench around the model in Icarus |
 | `make flow` | takes hs_decim through the kit's stock OpenROAD flow into build/logic_flow |
 | `python3 doc/plots.py --run DIR` | draws the datasheet's plots from a sign-off run folder (DIR is build/signoff/hatsense after `make signoff`) |
@@ -167,6 +183,8 @@ listed in signoff/pending.
 | signoff/hatsense.toml | models | every row of the IP, with hs_quant and hs_ota extracted |
 | signoff/hs_quant.toml | analog | DRC, LVS and quantizer_decision_drawn of the drawn hs_quant, and the merged-well fault |
 | signoff/hs_ota.toml | analog | DRC, LVS and ota_phase_margin_drawn of the drawn hs_ota |
+| signoff/hs_frontend.toml | analog | current_ratio_error_drawn of hs_frontend, pending until it is drawn |
+| signoff/hs_scnet.toml | analog | integrator_phase_margin_drawn of hs_scnet, pending until it is drawn |
 
 ## Layout of the repository
 

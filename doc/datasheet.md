@@ -62,18 +62,24 @@ of a fine conversion is 0.19 C, and one count of a coarse conversion is
 
 ## One-point trim
 
-The trim scales the current of the bipolar front end in 64 steps of about
-2.5 %, which moves VBE by a PTAT amount and the reading by about -0.187 C a
-code. Trim each part once, at a known temperature of 27 C:
+The trim scales the current of the bipolar front end in 64 steps of 2.5 %,
+which moves VBE by a PTAT amount and the reading by about -0.187 C a code.
+Trim each part once, with the die held at 27 C:
 
 1. Set trim[5:0] to 32 and range to 1 (fine).
-2. Hold the die at 27 C and run one fine conversion. Read its code C.
+2. Hold the die at 27 C and run four fine conversions back to back. Take the
+   mean C of their four codes.
 3. Compute the reading R = A * C / 4096 + B.
 4. Compute the new trim code as 32 + round((26.85 - R) / -0.187), and limit
    it to 0 to 63. The target 26.85 C is the typical part's reading at 27 C
    (code 1572), not 27.0 C, so the trim keeps the straight-line fit intact.
-   In counts, each count above 1572 raises the code by one.
 5. Store the code and apply it to trim[5:0] from then on.
+
+The noise of one fine conversion is about half a count, so a single
+conversion can land a code away from the mean, and the mean of four resolves
+about a quarter of a count (0.05 C). The accuracy figures below assume that
+the die is within 0.1 C of 27 C during the trim. Every 0.1 C of die error
+moves the trimmed reading by about 0.1 C at 27 C and 0.18 C at 125 C.
 
 With the trim applied, use the same A and B at every temperature.
 
