@@ -362,8 +362,9 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False, measured=Tr
         terms, spread, _ = steps.measure(dict(values, rth=rth), corner_celsius,
                                          os.path.join(folder, "steps"), environ)
         values.update(terms)
-        progress("measured terms: " + ", ".join(f"{key} {value * 1e3:+.4f} mV"
-                                                for key, value in terms.items())
+        progress("measured terms: " + ", ".join(
+            f"{key} {value:+.5f}" if key == "swap_gain" else f"{key} {value * 1e3:+.4f} mV"
+            for key, value in terms.items())
                  + f", largest spread {spread * 1e3:.4f} mV")
 
     notes = {
