@@ -10,7 +10,7 @@ LAYOUTS := hs_quant hs_ota
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 LVS_NETLISTS := build/lvs/hs_quant.spice
 
-.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks agreement logic flow clean
+.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks agreement selfheating logic flow clean
 
 all: netlists layout
 
@@ -122,6 +122,19 @@ agreement: netlists layout
 	    signoff sim sweeps/agreement.toml mod_run --corner {} --out build/agreement/{} \
 	        >build/agreement/{}.out 2>&1; echo $$? >build/agreement/{}.rc'
 	python3 model/checks.py agreement --dir build/agreement --rst doc/agreement_figures.rst
+
+# QA's operating points with selft=0 and selft=1 against the model's own
+# self-heating at the three corners. The fit in each run keeps two ngspice
+# runs going, so the corners run one after another.
+SELFHEATING_CORNERS := tt slow_cold fast_hot
+selfheating: netlists layout
+	rm -rf build/selfheating
+	mkdir -p build/selfheating
+	printf '%s\n' $(SELFHEATING_CORNERS) | xargs -P 1 -I {} sh -c 'echo "selfheating: at {}"; \
+	    signoff sim sweeps/selfheating.toml selfheating --corner {} --out build/selfheating/{} \
+	        >build/selfheating/{}.out 2>&1; echo $$? >build/selfheating/{}.rc'
+	python3 model/selfheating.py collect --dir build/selfheating --corners $(SELFHEATING_CORNERS) \
+	    --rst doc/selfheating_figures.rst
 
 # Run hs_decim's testbench around the model in Icarus
 logic:
