@@ -49,3 +49,66 @@ the model, in one run of `make model_checks` on the circuits and model of
 commit 98ca2ae.
 
 .. include:: model_checks_figures.rst
+
+Self-heating
+------------
+
+QA is netlisted with selft=0, because the kit's HBT self-heating stalls the
+whole-circuit transient at zero current. The real-number model puts the
+heating back: QA's junction runs at Tj = T + rth P(T), where rth is the
+npn13G2 card's thermal resistance at selft=1 (11352 K/W at Nx=1) and P is
+QA's power fitted from the block runs. The card's thermal time constant
+(rth times cth) is about 5 ns at Nx=1, far below the 1 us clock, so the
+junction follows every step of the current and the DC points below hold in
+each cycle.
+
+`make selfheating` checks the model's term against the kit's own
+electrothermal model at tt, slow_cold and fast_hot. The configuration is
+sweeps/selfheating.toml, run with `signoff sim` one corner after another.
+Each run contains:
+
+- operating points of hs_bias and hs_frontend (schematic) at trim code 32,
+  with QA at one unit and at p units, once as netlisted and once from a
+  copy of the netlist with selft=1 on XQA alone. The change of delta VBE is
+  the simulated shift.
+- a fit of the model's parameters at the same corner (hs_ota and hs_quant
+  extracted, the integrator's measured terms left at zero, because they do
+  not bear on QA), whose VBE_1 and delta VBE are evaluated with the file's
+  rth and with rth = 0 by the model's own operating-point equations. The
+  change is the model's shift.
+
+Both shifts are turned into a change of the reading with the datasheet's A
+(767.9 C per unit of mu, from the typical corner) and alpha = C_ptat/C_vbe
+of the parameter file (7.5), through mu = alpha dVBE / (VBE + alpha dVBE).
+If selft=1 does not converge, the run retries with gear integration and
+reltol 1e-4, then with a .nodeset of vbe from the selft=0 point, then with
+gmin stepping, and fails if all of these fail. A failed corner stays in the
+table as failed, and `make selfheating` exits non-zero.
+
+Self-heating raises Tj, which lowers VBE. At p units QA dissipates about
+eight times the power of one unit and heats about eight times as much, so
+VBE at p units falls further than VBE_1. Delta VBE therefore falls, and the
+reading falls with it.
+
+Results
+~~~~~~~
+
+The selft=1 points converged at all three corners on the first attempt.
+Self-heating lowers delta VBE by 46 uV (slow_cold) to 99 uV (fast_hot),
+which reads 0.17 C to 0.25 C low. The model's term agrees with the
+simulated shift within 8.0 uV, which is 0.020 C of reading or under 10 %
+of the shift, at every corner. The model's shift is always the smaller one. The junction rises agree
+within 2.2 %, so the gap lies in VBE's slope: the model's VBE curves are
+fitted against the ambient temperature, at which hs_bias also raises the
+unit current, whereas self-heating heats QA alone at an unchanged current.
+At tt, VBE_1 falls 1.41 mV/K when QA alone is heated and 1.33 mV/K along
+the model's curve. The remaining error of at most 0.020 C is small against the
+specification's 2.5 C, so the model's term is kept as it is.
+
+Simulated figures are from the schematic, and model figures are from the
+model's operating-point equations with the fitted parameters, in one run of
+`make selfheating` on the circuits and model of commit 63fac73. The
+self-heating was not run on extracted layout, and the whole modulator was
+not run with selft=1.
+
+.. include:: selfheating_figures.rst
