@@ -10,7 +10,7 @@ LAYOUTS := hs_quant hs_ota
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 LVS_NETLISTS := build/lvs/hs_quant.spice
 
-.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks logic flow clean
+.PHONY: all netlists layout figures test conversion signoff settings crossings rules transfer model_checks trim_mismatch logic flow clean
 
 all: netlists layout
 
@@ -89,6 +89,10 @@ crossings: netlists
 	        >build/crossings/$$0.$$1.out 2>&1; echo $$? >build/crossings/$$0.$$1.rc' <build/crossings/runs
 	python3 crossings/collect.py --runs build/crossings --config crossings/crossings.toml \
 	    --rst doc/crossings_figures.rst
+
+# Trim law of hs_frontend on 30 mismatch samples at slow_cold
+trim_mismatch: netlists
+	signoff sim sweeps/trim.toml trim_steps --corner slow_cold --out build/trim_mismatch
 
 # Fit A, B, the trim target and the trim step on the typical corner's model.
 # Writes the generated model/transfer.json and model/typical_params.txt.
