@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -46,13 +47,13 @@ DECK = """* hatsense {title}
 .include {root}/spice/hatsense.spice
 .include {root}/spice/hs_ctrl.spice
 .include {drive}
-{state}
+{forced}{state}
 .option {options}
 
 * The drivers and the load have their own supply, so i(vdd) is the macro's
 {supplies}
 xdrive VDRV 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 macro_drive
-xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs hatsense
+xdut VDD 0 clk rst_int chop trim5 trim4 trim3 trim2 trim1 trim0 bs {macro}
 
 * load bs with the decimation flip-flop, clocked on the falling edge
 xload bs_q bs_qn clk_n bs VDRV VDRV 0 sg13g2_dfrbp_1
@@ -88,6 +89,25 @@ LATER_SUPPLIES = "vdd VDD 0 {vdd}\nvdrive VDRV 0 {vdd}"
 
 # Nodes of ideal sources, which take no initial condition
 SOURCE_NODES = re.compile(r"v\((vdd|vdrv|xdrive\.(clk_src|rst_src|chop_src|grid))\)", re.I)
+
+# The macro with a stand-in for hs_quant, for runs whose decisions are given
+FORCED_MACRO = "hatsense_forced"
+
+
+def forced_macro(text):
+    """hatsense.spice with hs_quant replaced by the stand-in forced_quant."""
+    lines = text.splitlines()
+    quantizers = [index for index, line in enumerate(lines)
+                  if line.split()[:1] and line.split()[0].lower() == "xquant"]
+    if len(quantizers) != 1 or not lines[quantizers[0]].rstrip().endswith(" hs_quant"):
+        raise RunError("hatsense.spice has no single xquant line ending in hs_quant")
+    lines[quantizers[0]] = lines[quantizers[0]].rstrip()[:-len("hs_quant")] + "forced_quant"
+    out = "\n".join(lines) + "\n"
+    if out.count(".subckt hatsense ") != 1 or out.count(".ends hatsense") != 1:
+        raise RunError("hatsense.spice has no single hatsense subcircuit")
+    return out.replace(".subckt hatsense ", f".subckt {FORCED_MACRO} ").replace(
+        ".ends hatsense", f".ends {FORCED_MACRO}")
+
 
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|stopped early")
 
@@ -148,13 +168,25 @@ def write_part(folder, tag, index, start, stop, settings, attempt, state, enviro
         handle.write(drive.subcircuit(settings["cycles"], settings["settle"], settings["flip"],
                                       start=start, stop=stop, grid_offset=offset, grid_step=step,
                                       dense=dense))
+    forced = ""
+    if settings.get("decisions") is not None:
+        quantizer_path = os.path.join(folder, f"{tag}_{index}_quant.spice")
+        with open(quantizer_path, "w") as handle:
+            handle.write(drive.forced_quantizer(settings["decisions"], start=start, stop=stop))
+        macro_path = os.path.join(folder, f"{tag}_macro.spice")
+        with open(os.path.join(os.getcwd(), "spice", "hatsense.spice")) as handle:
+            text = forced_macro(handle.read())
+        with open(macro_path, "w") as handle:
+            handle.write(text)
+        forced = f".include {quantizer_path}\n.include {macro_path}\n"
     first = state is None
     ramp, ramp_step = RAMPS[attempt % len(RAMPS)]
     celsius = settings.get("celsius")
     text = DECK.format(
         title=f"{tag} part {index}", header=environ["SIGNOFF_HEADER"],
         netlist=environ["SIGNOFF_NETLIST"], stdcells=os.path.join(environ["PDK_ROOT"], STDCELLS),
-        root=os.getcwd(), drive=drive_path,
+        root=os.getcwd(), drive=drive_path, forced=forced,
+        macro=FORCED_MACRO if forced else "hatsense",
         state="" if first else "* state at the end of the part before\n" + state_lines(state),
         options=settings.get("options", OPTIONS),
         supplies=FIRST_SUPPLIES.format(ramp=ramp) if first else LATER_SUPPLIES,
@@ -167,6 +199,16 @@ def write_part(folder, tag, index, start, stop, settings, attempt, state, enviro
     with open(deck, "w") as handle:
         handle.write(text)
     return deck
+
+
+def progress_line(tag, index, parts, stop, total, seconds):
+    """Cycles done of a run, seconds a cycle and minutes left, after one part."""
+    done = min(max((stop - drive.FIRST_EDGE) / drive.PERIOD, 0.0), total)
+    text = f"macro: {tag} part {index} of {parts - 1} done, {stop * 1e6:.2f} us, {done:.0f} of {total} cycles"
+    if done >= 1:
+        per_cycle = seconds / done
+        text += f", {per_cycle:.1f} s a cycle, {per_cycle * (total - done) / 60:.1f} min left"
+    return text
 
 
 def load_record(path):
@@ -190,7 +232,9 @@ def run(folder, tag, settings, environ=None):
     state = None
     header = None
     pieces = []
-    for index, (start, stop) in enumerate(part_bounds(total, settings.get("part_cycles", PART_CYCLES))):
+    started = time.monotonic()
+    bounds = part_bounds(total, settings.get("part_cycles", PART_CYCLES))
+    for index, (start, stop) in enumerate(bounds):
         stops = []
         for attempt in range(len(settings.get("tries", TRIES))):
             deck = write_part(folder, tag, index, start, stop, settings, attempt, state, environ,
@@ -209,7 +253,8 @@ def run(folder, tag, settings, environ=None):
                   file=sys.stderr)
         else:
             raise RunError(f"{tag} part {index} failed in every try")
-        print(f"macro: {tag} part {index} done, {stop * 1e6:.2f} us", file=sys.stderr)
+        print(progress_line(tag, index, len(bounds), stop, total, time.monotonic() - started),
+              file=sys.stderr, flush=True)
         header, rows = load_record(os.path.join(folder, f"{tag}_{index}.txt"))
         rows[:, 0] += start
         pieces.append(rows if index == 0 else rows[1:])

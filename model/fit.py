@@ -16,6 +16,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import blocks  # noqa: E402
+import steps  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -47,7 +48,7 @@ KEYS = ([f"vbe1_c{index}" for index in range(4)] + [f"vbep_c{index}" for index i
         + ["power1_c0", "power1_c1", "powerp_c0", "powerp_c1", "rth", "ideality"]
         + [f"trim_scale_{code:02d}" for code in range(64)]
         + ["c_vbe", "c_ptat", "c_int", "c_par", "ota_gain", "ota_offset", "quant_offset",
-           "noise_sigma"])
+           "noise_sigma"] + list(steps.KEYS))
 
 
 class FitError(Exception):
@@ -183,13 +184,15 @@ def check_settled(name, final, early):
         raise FitError(f"{name}: vbe moved {1e6 * abs(final - early):.1f} uV in the last us")
 
 
-def parameters(environ, folder, workers=WORKERS, self_heating=False):
+def parameters(environ, folder, workers=WORKERS, self_heating=False, measured=True):
     """Fit the model at the corner of environ's header. Returns the path of the parameter file.
 
     VBE is always fit against the junction temperature of the simulation,
     with QA's own rth. QA has selft=0 in the schematic, so that rth is 0. With
     self_heating the file gets the card's rth at selft=1 instead, and the
-    model adds the self-heating that the simulation left out.
+    model adds the self-heating that the simulation left out. With measured,
+    the integrator's steps beyond the cycle equation come from a run of the
+    macro with given decisions; without it they are zero.
     """
     started = time.monotonic()
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SPICE_USERINIT_DIR")
@@ -276,6 +279,12 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
     power_p = table[:, 3] * table[:, 4]
     vbe1, vbe1_residual = polynomial(junction_t(celsius, power_1, rth), table[:, 1], 3)
     vbep, vbep_residual = polynomial(junction_t(celsius, power_p, rth), table[:, 3], 3)
+
+    # Fit delta VBE on its own, so its residual shows
+    if np.any(junction_t(celsius, power_1, rth) != junction_t(celsius, power_p, rth)):
+        raise FitError("QA's two junction temperatures differ, so delta VBE has no common axis")
+    delta, delta_residual = polynomial(junction_t(celsius, power_1, rth), table[:, 3] - table[:, 1], 3)
+    vbep = vbe1 + delta
     ambient = junction_t(celsius, 0.0, 0.0)
     power1, power1_residual = polynomial(ambient, power_1, 1)
     powerp, powerp_residual = polynomial(ambient, power_p, 1)
@@ -345,11 +354,23 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
         values[f"trim_scale_{code:02d}"] = scales[code]
     values.update(capacitors)
 
+    # Measure the integrator's own terms with given decisions, at the rth of the run
+    spread = None
+    values.update({key: 0.0 for key in steps.KEYS})
+    if measured:
+        progress("integrator steps with given decisions")
+        terms, spread, _ = steps.measure(dict(values, rth=rth), corner_celsius,
+                                         os.path.join(folder, "steps"), environ)
+        values.update(terms)
+        progress("measured terms: " + ", ".join(f"{key} {value * 1e3:+.4f} mV"
+                                                for key, value in terms.items())
+                 + f", largest spread {spread * 1e3:.4f} mV")
+
     notes = {
         "runs": ", ".join(name for name, _ in jobs),
         "residuals": (f"largest fit residuals: vbe1 {vbe1_residual * 1e6:.2f} uV, vbep "
-                      f"{vbep_residual * 1e6:.2f} uV, power1 {power1_residual * 1e9:.3f} nW, "
-                      f"powerp {powerp_residual * 1e9:.3f} nW"),
+                      f"{vbep_residual * 1e6:.2f} uV, delta VBE {delta_residual * 1e6:.2f} uV, "
+                      f"power1 {power1_residual * 1e9:.3f} nW, powerp {powerp_residual * 1e9:.3f} nW"),
         "rth": (f"npn13G2 rth at QA's own Nx={qa.get('nx', '1')} and selft={qa.get('selft', '1')} is "
                 f"{rth:.5g} K/W, at selft=1 {rth_selfheating:.5g} K/W.",
                 f"VBE is fit with the first, the file holds the {'second' if self_heating else 'first'}"),
@@ -359,6 +380,13 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
                   f"at vbe, {taus['ota'] * 1e9:.2f} ns at the OTA. b=0 cycle "
                   f"{math.sqrt(totals[0]) * 1e6:.1f} uV, b=1 cycle {math.sqrt(totals[1]) * 1e6:.1f} uV"),
         "quiet": f"without the change of vg it would be {quiet * 1e6:.1f} uV",
+        "steps": ("Measured in a run of the macro with a stand-in quantizer that gives the decisions of",
+                  "the ideal loop, at the corner's temperature: what each transfer added to vint beyond",
+                  "the cycle equation, by bit and chop (delta_BC), and the extra offsets of the reset and",
+                  "the C_int swap. They hold the switch charges, the settling of vint and vbe and the",
+                  "ripple of vg. The model takes them as constant over temperature."
+                  + (f" Largest spread of one term over its cycles {spread * 1e3:.4f} mV."
+                     if spread is not None else " Not measured in this fit, so zero.")),
         "parts": ", ".join(f"{part} {math.sqrt(value) * 1e6:.1f} uV" for part, value in cycles[0].items()),
         "sources": (f"sampled at their nodes: vbe {math.sqrt(sampled[1]) * 1e6:.1f} uV at one unit, "
                     f"{math.sqrt(sampled['p']) * 1e6:.1f} uV at p units, OTA input "
@@ -367,6 +395,7 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False):
     }
     path = os.path.join(folder, "model_params.txt")
     write_parameters(path, corner, values, notes, vdd)
+    progress(notes["residuals"])
     progress(f"wrote {path} in {time.monotonic() - started:.0f} s")
     return path
 
@@ -384,7 +413,7 @@ def write_parameters(path, corner, values, notes, vdd):
         "vbe1_c0": ("VBE_A at one unit and trim code 32, cubic in t = (Tj - 300.15 K)/100 K, "
                     f"from {len(TEMPERATURES)} transient operating points, {TEMPERATURES[0]} C to "
                     f"{TEMPERATURES[-1]} C", notes["residuals"]),
-        "vbep_c0": ("VBE_A at p units, same form",),
+        "vbep_c0": ("VBE_A at p units, the VBE_A above plus delta VBE fitted on its own in the same form",),
         "power1_c0": ("QA's power at one unit, linear in t of the ambient temperature",),
         "powerp_c0": ("QA's power at p units",),
         "rth": notes["rth"],
@@ -395,6 +424,7 @@ def write_parameters(path, corner, values, notes, vdd):
         "ota_gain": ("open-loop DC gain at 10 Hz in the ph2 transfer with C_ptat and the quantizer load",),
         "ota_offset": ("vint - vg in unity feedback through the reset switch, nominal devices",),
         "quant_offset": ("nominal devices, so the quantizer has no offset",),
+        "delta_00": notes.get("steps", ("integrator terms not measured in this fit, so zero",)),
         "noise_sigma": ("Estimate from .noise runs, not a measured figure. The front end and the OTA",
                         "are integrated from 1 kHz up to 1/(4 tau) of their node, the change of vg",
                         "between the two samples over its whole spectrum. With kT/C of two samples on",
@@ -428,7 +458,8 @@ def main():
     started = time.monotonic()
     try:
         path = parameters(os.environ, arguments.dir, arguments.workers, arguments.self_heating)
-    except (FitError, blocks.SimulationError, ValueError, KeyError, OSError) as error:
+    except (FitError, blocks.SimulationError, steps.StepError, steps.macro.RunError,
+            steps.bitstream.WaveformError, ValueError, KeyError, OSError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,7 +4,7 @@
 module model_tb;
 
     localparam real HALF_PERIOD = 500.0;
-    localparam int  MAX_TEMPERATURES = 256;
+    localparam int  MAX_TEMPERATURES = 1024;
     localparam int  RECORD_SETTLE = 4;
     localparam int  RECORD_CYCLES = 200;
 
@@ -129,6 +129,18 @@ module model_tb;
                      temperature, trim_code, ones, record_chop, dut.v, dut.residue_step, corrected, bits);
             $display("end records=1");
             $finish;
+        end
+    end
+
+    // Trace the held state of every record cycle, after the transfer before it
+    bit trace_mode = 0;
+    int trace_cycle = 0;
+    initial if ($test$plusargs("trace")) trace_mode = 1;
+    always @(posedge clk) begin
+        #1;
+        if (record_mode && trace_mode) begin
+            $display("trace cycle=%0d v=%.9e bs=%0d chop=%0d", trace_cycle, dut.v, bs, record_chop);
+            trace_cycle++;
         end
     end
 

@@ -1,4 +1,4 @@
-# Tests of the model bench's own measurements and the outside-CI variants
+# Tests of mod_run's residue, the model's outside-CI variants and the plots
 
 import math
 import os
@@ -17,7 +17,7 @@ import bitstream  # noqa: E402
 import checks  # noqa: E402
 import drive  # noqa: E402
 import evaluate  # noqa: E402
-import model  # noqa: E402
+import mod_run  # noqa: E402
 import plots  # noqa: E402
 
 EXAMPLE = os.path.join(HERE, "cases", "model_params_example.txt")
@@ -26,9 +26,9 @@ PARAMETERS = {"c_ptat": 15.0, "c_vbe": 2.0, "c_int": 12.0}
 
 def write_record(path, residue):
     """A record whose vint - vg steps to residue halfway through the last ph1."""
-    end = drive.FIRST_EDGE + (model.SETTLE + model.CYCLES + 0.6) * drive.PERIOD
+    end = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES + 0.6) * drive.PERIOD
     time = np.linspace(0.0, end, 2001)
-    middle = drive.FIRST_EDGE + (model.SETTLE + model.CYCLES + 0.2) * drive.PERIOD
+    middle = drive.FIRST_EDGE + (mod_run.SETTLE + mod_run.CYCLES + 0.2) * drive.PERIOD
     vg = np.full_like(time, 0.55)
     vint = vg + np.where(time > middle, residue, -residue)
     with open(path, "w") as handle:
@@ -40,16 +40,16 @@ def write_record(path, residue):
 def test_residue_corrected_count():
     print("count - residue/(a + V) with a the dVBE step and V the VBE step")
     step = (15 * 0.05 + 2 * 0.65) / 12
-    corrected = model.residue_corrected(77, 0.5 * step, 0.65, 0.70, PARAMETERS)
+    corrected = mod_run.residue_corrected(77, 0.5 * step, 0.65, 0.70, PARAMETERS)
     assert corrected == pytest.approx(76.5)
-    corrected = model.residue_corrected(77, -0.25 * step, 0.65, 0.70, PARAMETERS)
+    corrected = mod_run.residue_corrected(77, -0.25 * step, 0.65, 0.70, PARAMETERS)
     assert corrected == pytest.approx(77.25)
 
 
 def test_end_residue_read_in_last_ph1(tmp_path):
     print("the residue is read after the last counted transfer, with its sign")
-    assert model.end_residue(write_record(tmp_path / "a.txt", 0.031)) == pytest.approx(0.031)
-    assert model.end_residue(write_record(tmp_path / "b.txt", -0.012)) == pytest.approx(-0.012)
+    assert mod_run.end_residue(write_record(tmp_path / "a.txt", 0.031)) == pytest.approx(0.031)
+    assert mod_run.end_residue(write_record(tmp_path / "b.txt", -0.012)) == pytest.approx(-0.012)
 
 
 def test_end_residue_needs_the_whole_record(tmp_path):
@@ -58,11 +58,11 @@ def test_end_residue_needs_the_whole_record(tmp_path):
     with open(path, "w") as handle:
         handle.write("time v(xdut.vint) v(xdut.vg)\n0 0.5 0.5\n1e-6 0.5 0.5\n")
     with pytest.raises(bitstream.WaveformError):
-        model.end_residue(str(path))
+        mod_run.end_residue(str(path))
     with pytest.raises(bitstream.WaveformError):
-        model.end_residue(str(tmp_path / "none.txt"))
+        mod_run.end_residue(str(tmp_path / "none.txt"))
     with pytest.raises(bitstream.WaveformError):
-        model.end_residue(os.path.join(HERE, "cases", "missing_column.txt"))
+        mod_run.end_residue(os.path.join(HERE, "cases", "missing_column.txt"))
 
 
 def test_ptat_shift_size_and_sign():
@@ -135,3 +135,26 @@ def test_collect_fails_on_a_missing_figure(tmp_path):
     write_checks_log(tmp_path, "variants", "tt", list(checks.VARIANTS), drop="alpha_plus_fine_error_c")
     with pytest.raises(ValueError):
         checks.collect(tmp_path, tmp_path / "table.rst")
+
+
+def write_agreement_run(folder, corner, code, figures):
+    (folder / f"{corner}.rc").write_text(f"{code}\n")
+    log = folder / corner / "spec" / "mod_run" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("macro: mod_run part 1 of 11 done\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
+
+
+def test_agreement_table_keeps_failed_runs(tmp_path):
+    print("a good run gives its figures, a failed run and a run without a figure stay in as failed")
+    good = {name: str(index + 0.25) for index, name in enumerate(checks.AGREEMENT_FIGURES)}
+    write_agreement_run(tmp_path, "tt_cold", 0, good)
+    write_agreement_run(tmp_path, "tt_hot", 1, good)
+    write_agreement_run(tmp_path, "slow_27", 0, {k: v for k, v in good.items() if k != "reading_c"})
+    rst = tmp_path / "table.rst"
+    assert checks.collect_agreement(tmp_path, rst) == 2
+    text = rst.read_text()
+    assert "   * - tt_cold\n     - 0.25\n     - 1.25" in text
+    assert "   * - tt_hot\n     - failed, exit code 1" in text
+    assert "   * - slow_27\n     - no figure reading_c" in text
+    with pytest.raises(ValueError):
+        checks.collect_agreement(tmp_path / "none", rst)
