@@ -93,7 +93,7 @@ crossings: netlists
 
 # Trim law of hs_frontend on 30 mismatch samples at slow_cold
 trim_mismatch: netlists
-	signoff sim sweeps/trim.toml trim_steps --corner slow_cold --out build/trim_mismatch
+	signoff sim -j 2 sweeps/trim.toml trim_steps --corner slow_cold --out build/trim_mismatch
 
 # Fit A, B, the trim target and the trim step on the typical corner's model.
 # Writes the generated model/transfer.json and model/typical_params.txt.

@@ -34,110 +34,95 @@ C {lab_pin.sym} 80 100 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 120 130 0 1 {name=l7 lab=dr}
 C {lab_pin.sym} 120 100 0 1 {name=l8 lab=VSS}
 T {self-cascode, W/L 40} 140 110 0 0 0.2 0.2 {}
-T {diode pa, trim3 removes 12 of 67 units} 500 -20 0 0 0.3 0.3 {}
-T {PMOS unit W 1 L 8. A group of n units is one instance with n fingers of the unit width and a switch of n unit fingers, so that every weight is a count at one drain voltage.} 500 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPA0 l=8u w=55u ng=55 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode pa, trim3 removes 6 of 33 units} 500 -20 0 0 0.3 0.3 {}
+T {PMOS unit W 0.5 L 4 at W/L 1/8. A group of n units is one instance with n fingers of the unit width, so that every weight is a count. The small unit keeps pa and nc settled within 2 us of power-up at slow_cold. The PMOS outputs need no switch replica, because their drains all sit near nc.} 500 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPA0 l=4u w=13.5u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 480 100 0 0 {name=l10 lab=pa}
-C {lab_pin.sym} 520 130 0 1 {name=l11 lab=da0}
+C {lab_pin.sym} 520 130 0 1 {name=l11 lab=pa}
 C {lab_pin.sym} 520 100 0 1 {name=l12 lab=VDD}
-T {55 units, switch always on} 540 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 220 0 0 {name=SWA0 l=0.13u w=27.5u ng=55 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 190 0 1 {name=l13 lab=da0}
-C {lab_pin.sym} 480 220 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 520 250 0 1 {name=l15 lab=pa}
-C {lab_pin.sym} 520 220 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPA1 l=8u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {27 units} 540 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPA1 l=4u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 880 100 0 0 {name=l18 lab=pa}
 C {lab_pin.sym} 920 130 0 1 {name=l19 lab=da1}
 C {lab_pin.sym} 920 100 0 1 {name=l20 lab=VDD}
-T {12 units, in while trim3 is low} 940 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=SWA1 l=0.13u w=6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 units, in while trim3 is low. One minimum switch, because a switch of unit fingers leaked 45 nA into pa at fast_hot.} 940 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=SWA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=l21 lab=da1}
 C {lab_pin.sym} 880 220 0 0 {name=l22 lab=trim3}
 C {lab_pin.sym} 920 250 0 1 {name=l23 lab=pa}
 C {lab_pin.sym} 920 220 0 1 {name=l24 lab=VDD}
 T {outputs of pa into nc, trim2..0 add 1, 2 and 4 units to 37} 1300 -20 0 0 0.3 0.3 {}
-T {NMOS switches, so that each bit drives its switch directly} 1300 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MPB0 l=8u w=37u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS switches, so that each bit drives its switch directly. An off switch has its source on nc, so it sits at negative VGS. W 2 L 0.5 a unit finger still passes nc near 0.7 V at slow_cold.} 1300 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MPB0 l=4u w=18.5u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1280 100 0 0 {name=l26 lab=pa}
-C {lab_pin.sym} 1320 130 0 1 {name=l27 lab=db0}
+C {lab_pin.sym} 1320 130 0 1 {name=l27 lab=nc}
 C {lab_pin.sym} 1320 100 0 1 {name=l28 lab=VDD}
-T {37 units, switch always on} 1340 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=SWB0 l=0.5u w=18.5u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 190 0 1 {name=l29 lab=db0}
-C {lab_pin.sym} 1280 220 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 1320 250 0 1 {name=l31 lab=nc}
-C {lab_pin.sym} 1320 220 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MPB1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {37 units} 1340 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MPB1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1680 100 0 0 {name=l34 lab=pa}
 C {lab_pin.sym} 1720 130 0 1 {name=l35 lab=db1}
 C {lab_pin.sym} 1720 100 0 1 {name=l36 lab=VDD}
 T {1 unit} 1740 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 220 0 0 {name=SWB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 220 0 0 {name=SWB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 190 0 1 {name=l37 lab=db1}
 C {lab_pin.sym} 1680 220 0 0 {name=l38 lab=trim0}
 C {lab_pin.sym} 1720 250 0 1 {name=l39 lab=nc}
 C {lab_pin.sym} 1720 220 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=MPB2 l=8u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=MPB2 l=4u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 2080 100 0 0 {name=l42 lab=pa}
 C {lab_pin.sym} 2120 130 0 1 {name=l43 lab=db2}
 C {lab_pin.sym} 2120 100 0 1 {name=l44 lab=VDD}
 T {2 units} 2140 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=SWB2 l=0.5u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=SWB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 190 0 1 {name=l45 lab=db2}
 C {lab_pin.sym} 2080 220 0 0 {name=l46 lab=trim1}
 C {lab_pin.sym} 2120 250 0 1 {name=l47 lab=nc}
 C {lab_pin.sym} 2120 220 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=MPB3 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=MPB3 l=4u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 70 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 2480 100 0 0 {name=l50 lab=pa}
 C {lab_pin.sym} 2520 130 0 1 {name=l51 lab=db3}
 C {lab_pin.sym} 2520 100 0 1 {name=l52 lab=VDD}
 T {4 units} 2540 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 220 0 0 {name=SWB3 l=0.5u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 220 0 0 {name=SWB3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 190 0 1 {name=l53 lab=db3}
 C {lab_pin.sym} 2480 220 0 0 {name=l54 lab=trim2}
 C {lab_pin.sym} 2520 250 0 1 {name=l55 lab=nc}
 C {lab_pin.sym} 2520 220 0 1 {name=l56 lab=VSS}
-T {stacked diode nb, nc, trim5 removes 18 of 33 units} 2900 -20 0 0 0.3 0.3 {}
-T {NMOS unit W 1 L 8 with a cascode finger W 0.3 L 4 on nc. Every NMOS unit then sits at the drain voltage nb of the diode, because its output current moves 0.5 % for every 10 mV of drain voltage.} 2900 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=SWN0 l=0.13u w=7.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 70 0 1 {name=l57 lab=nc}
-C {lab_pin.sym} 2980 100 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 3020 130 0 1 {name=l59 lab=cn0}
-C {lab_pin.sym} 3020 100 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=MKN0 l=4u w=4.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 190 0 1 {name=l61 lab=cn0}
+T {stacked diode nb, nc, trim5 removes 22 of 40 units} 2900 -20 0 0 0.3 0.3 {}
+T {NMOS unit W 0.5 L 16, four times the current density of W 1 L 8 at the same area, so that nb stays above 4 VT at fast_hot. Cascode fingers are L 8, W 0.5 in the diode and W 0.3 on the outputs. The diode cascode runs at a small VDS, and the narrower output cascode puts the output drains back near nb.} 2900 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=MKN0 l=8u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 1 {name=l61 lab=nc}
 C {lab_pin.sym} 2980 220 0 0 {name=l62 lab=nc}
 C {lab_pin.sym} 3020 250 0 1 {name=l63 lab=nb}
 C {lab_pin.sym} 3020 220 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 340 0 0 {name=MNN0 l=8u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 340 0 0 {name=MNN0 l=16u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 310 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 2980 340 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 3020 370 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 3020 340 0 1 {name=l68 lab=VSS}
-T {15 units, switch always on} 3040 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=SWN1 l=0.13u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {18 units, no switch} 3040 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=SWN1 l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 70 0 1 {name=l69 lab=nc}
 C {lab_pin.sym} 3380 100 0 0 {name=l70 lab=trim5_n}
 C {lab_pin.sym} 3420 130 0 1 {name=l71 lab=cn1}
 C {lab_pin.sym} 3420 100 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 220 0 0 {name=MKN1 l=4u w=5.4u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 220 0 0 {name=MKN1 l=8u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 190 0 1 {name=l73 lab=cn1}
 C {lab_pin.sym} 3380 220 0 0 {name=l74 lab=nc}
 C {lab_pin.sym} 3420 250 0 1 {name=l75 lab=dn1}
 C {lab_pin.sym} 3420 220 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 340 0 0 {name=MNN1 l=8u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 340 0 0 {name=MNN1 l=16u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 310 0 1 {name=l77 lab=dn1}
 C {lab_pin.sym} 3380 340 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 3420 370 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 3420 340 0 1 {name=l80 lab=VSS}
-T {18 units, in while trim5 is low} 3440 350 0 0 0.2 0.2 {}
+T {22 units, in while trim5 is low. One minimum switch, because a switch of unit fingers leaked 23 nA at fast_hot.} 3440 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 70 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 3780 100 0 0 {name=l82 lab=trim5}
@@ -149,46 +134,41 @@ C {lab_pin.sym} 3820 190 0 1 {name=l85 lab=trim5_n}
 C {lab_pin.sym} 3780 220 0 0 {name=l86 lab=trim5}
 C {lab_pin.sym} 3820 250 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 3820 220 0 1 {name=l88 lab=VSS}
-T {outputs of nb into vgp, trim4 adds 13 units to 27} 4200 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=SWC0 l=0.13u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 70 0 1 {name=l89 lab=vgp}
-C {lab_pin.sym} 4180 100 0 0 {name=l90 lab=VDD}
-C {lab_pin.sym} 4220 130 0 1 {name=l91 lab=cc0}
-C {lab_pin.sym} 4220 100 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 220 0 0 {name=MKC0 l=4u w=8.1u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 190 0 1 {name=l93 lab=cc0}
+T {outputs of nb into vgp, trim4 adds 16 units to 33} 4200 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 220 0 0 {name=MKC0 l=8u w=9.9u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 190 0 1 {name=l93 lab=vgp}
 C {lab_pin.sym} 4180 220 0 0 {name=l94 lab=nc}
 C {lab_pin.sym} 4220 250 0 1 {name=l95 lab=dc0}
 C {lab_pin.sym} 4220 220 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 340 0 0 {name=MNC0 l=8u w=27u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 340 0 0 {name=MNC0 l=16u w=16.5u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 310 0 1 {name=l97 lab=dc0}
 C {lab_pin.sym} 4180 340 0 0 {name=l98 lab=nb}
 C {lab_pin.sym} 4220 370 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 4220 340 0 1 {name=l100 lab=VSS}
-T {27 units, switch always on} 4240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=SWC1 l=0.13u w=6.5u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {33 units, drain straight to vgp behind its cascode} 4240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=SWC1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 70 0 1 {name=l101 lab=vgp}
 C {lab_pin.sym} 4580 100 0 0 {name=l102 lab=trim4}
 C {lab_pin.sym} 4620 130 0 1 {name=l103 lab=cc1}
 C {lab_pin.sym} 4620 100 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=MKC1 l=4u w=3.9u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=MKC1 l=8u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 190 0 1 {name=l105 lab=cc1}
 C {lab_pin.sym} 4580 220 0 0 {name=l106 lab=nc}
 C {lab_pin.sym} 4620 250 0 1 {name=l107 lab=dc1}
 C {lab_pin.sym} 4620 220 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 340 0 0 {name=MNC1 l=8u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 340 0 0 {name=MNC1 l=16u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 310 0 1 {name=l109 lab=dc1}
 C {lab_pin.sym} 4580 340 0 0 {name=l110 lab=nb}
 C {lab_pin.sym} 4620 370 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 4620 340 0 1 {name=l112 lab=VSS}
-T {13 units, in while trim4 is high} 4640 350 0 0 0.2 0.2 {}
+T {16 units, in while trim4 is high. Minimum switch, because a switch of unit fingers leaked 31 nA from vgp at fast_hot.} 4640 350 0 0 0.2 0.2 {}
 T {diode vgp} 5000 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MPC0 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MPC0 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 70 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 4980 100 0 0 {name=l114 lab=vgp}
 C {lab_pin.sym} 5020 130 0 1 {name=l115 lab=vgp}
 C {lab_pin.sym} 5020 100 0 1 {name=l116 lab=VDD}
-T {same as a unit source} 5040 110 0 0 0.2 0.2 {}
+T {two unit sources, so that vgp slews and settles twice as fast after power-up} 5040 110 0 0 0.2 0.2 {}
 
 T {unit sources, 3 by 3, MU5 is the centre} 0 500 0 0 0.3 0.3 {}
 T {W 10 L 10 (100 um2) at W/L 1 keeps the 1:8 sigma near 0.34 % and leaves V_DS 0.28 V at slow_cold. W 18 L 5 gave 0.62 %. Every unit is its own instance.} 0 530 0 0 0.2 0.2 {}
