@@ -15,8 +15,24 @@ possible.
 
 At fast_hot the lv NMOS devices run at 60 mV to 80 mV of VGS at 30 nA and a
 0.5/0.5 um switch leaks 13 nA at VGS = 0, so an off group still carries
-current. Switches of L 0.13 um leak about 15 times less. An NMOS switch of
-L 0.13 um that passes nc (0.6 V) is too weak at slow_cold and left the PMOS
-outputs 45 mV of drain voltage, so the outputs of pa keep L 0.5 um switches.
-The fast_hot operating point of the trim bench still failed with a singular
-matrix at an off switch in the last run, which is open.
+current. With switches of one unit finger per unit, the off group of trim4
+leaked 31 nA from vgp and the off group of trim5 23 nA, 2 % to 3 % of the
+groups they stand for. The PMOS switch of trim3 leaked 45 nA into pa. The
+fast_hot operating point of code 0 also failed once with a singular matrix
+at the gate of an off switch.
+
+The fix is a single minimum switch (W 0.15 um to 0.18 um, L 0.13 um) for
+every group that turns off, which leaks 1 nA to 2 nA there. The drain side
+of a cascode and the drain of a PMOS output need no matched switch, so the
+always-on switches were removed. The NMOS switches of the fine bits keep
+their source on nc, so they sit at negative VGS when off.
+
+The NMOS diode still ran at 76 mV to 110 mV of VDS at fast_hot, under 4 VT,
+so its current fell short of the outputs' by 4 % at the lowest codes and by
+2 % at code 32. An NMOS unit of W 0.5 um, L 16 um has four times the current
+density of W 1 um, L 8 um at the same area, and doubling the current of the
+NMOS diode (a PMOS diode of 33 units instead of 72) raised nb further. A
+diode cascode finger wider than the output finger (W 0.5 um against 0.3 um,
+both L 8 um) puts the output drains near nb. The ratio of the NMOS outputs
+to the diode now moves by 0.1 % over the 64 codes at fast_hot (trim_steps
+bench, schematic).

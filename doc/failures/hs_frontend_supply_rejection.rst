@@ -38,3 +38,10 @@ stands in signoff/pending.
 The figures come from `signoff sim signoff/hatsense.toml supply_sensitivity
 --corner X` at tt, slow_cold and fast_hot on the schematic, and the split
 from private decks of the same cells at the same corners.
+
+In the rebuilt chain every NMOS output sits under a cascode whose gate is
+the top of the stacked diode nc, so its drain no longer follows VDD. The
+reading now moves 0.269 C/V at tt, 0.093 C/V at slow_cold and 0.831 C/V at
+fast_hot, and the unit current by 2.0 %, 2.8 % and 1.9 % over the supply
+range (`signoff sim signoff/hatsense.toml supply_sensitivity --corner X`,
+schematic).
