@@ -77,6 +77,13 @@ voltage that falls with the code while the drain of vgp rises, and the PMOS
 outputs sit 0.8 V below their diode. Both compress the range of the unit
 current by about 1.1 %, which is where the fast_hot deviation comes from.
 
+The model bench at fast_hot (``signoff sim signoff/hatsense.toml model
+--corner fast_hot``) runs this front end at all 64 codes and ten
+temperatures and completes, but reads 3.33 C of fine error after trim at
+124 C, against 2.5 C. The copy of vbn at the input of the chain drifts with
+temperature, which is described in the note on the temperature drift of the
+vbn copy in doc/failures.
+
 The supply_sensitivity bench runs the front end with its bias at trim code
 32 from 1.08 V to 1.32 V and reads the temperature through the model's
 equation (``signoff sim signoff/hatsense.toml supply_sensitivity --corner
