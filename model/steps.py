@@ -20,6 +20,7 @@ SETTLE = 4
 CYCLES = 40
 # chop rises, falls and rises again, so two swaps from 0 to 1 see two levels of vint
 FLIPS = (10, 20, 30)
+FIRST_FLIP_RANGE = range(8, 13)
 LAST_FLIP_RANGE = range(26, 35)
 SWAP_SPREAD = 20e-3
 # hs_quant stays on vint and makes its own decision. Where vint lies this
@@ -106,14 +107,23 @@ def loop(values, celsius, flips, settle=SETTLE, cycles=CYCLES):
 
 
 def schedule(values, celsius):
-    """Flips whose two swaps from 0 to 1 meet vint as far apart as the loop allows."""
+    """Flips whose two swaps from 0 to 1 meet vint as far apart as the loop allows.
+
+    Both swaps must meet vint well away from vq, where the quantizer's own
+    decision agrees with the forced one.
+    """
     best = None
-    for last in LAST_FLIP_RANGE:
-        flips = FLIPS[:-1] + (last,)
-        made, bits, swapped = loop(values, celsius, flips)
-        rises = [swapped[SETTLE + flips[0]], swapped[SETTLE + flips[2]]]
-        if best is None or abs(rises[0] - rises[1]) > best[0]:
-            best = (abs(rises[0] - rises[1]), flips, made, bits)
+    for first in FIRST_FLIP_RANGE:
+        for last in LAST_FLIP_RANGE:
+            flips = (first, FLIPS[1], last)
+            made, bits, swapped = loop(values, celsius, flips)
+            rises = [swapped[SETTLE + flips[0]], swapped[SETTLE + flips[2]]]
+            if min(abs(rise) for rise in rises) < 3 * DECISION_MARGIN:
+                continue
+            if best is None or abs(rises[0] - rises[1]) > best[0]:
+                best = (abs(rises[0] - rises[1]), flips, made, bits)
+    if best is None:
+        raise StepError("no schedule puts both swaps away from vq")
     return best[1:]
 
 
@@ -152,11 +162,11 @@ def fit_terms(values, celsius, held, bits, chops, settle=SETTLE):
         near = cycle > settle + 1 and min(abs(held[cycle]), abs(held[cycle - 1])) < DECISION_MARGIN
         if cycle == settle:
             reset_error = (key, error)
-        elif near:
-            continue
         elif flipped:
             if chop == 1:
                 swaps.append((key, held[cycle], error))
+        elif near:
+            continue
         else:
             errors.setdefault(key, []).append(error)
     pairs = {}
