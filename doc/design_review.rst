@@ -8,7 +8,9 @@ it with its present result. A second review of the plan added S1 to S3, a
 review of the model's plan added M1 to M5, and
 a review of the first landing, made by running CI on a clean clone and by
 reading its netlists and mod_run waveforms at tt and fast_hot, added V1 to
-V5. Results name the run that made them and say whether they come from the
+V5. A review of the signed-off landing, made by running .ci/run on a clean
+clone and by reading the netlists, the model and its runs, added T1 to T7.
+Results name the run that made them and say whether they come from the
 schematic or the extracted layout.
 
 .. list-table::
@@ -259,3 +261,69 @@ schematic or the extracted layout.
        the reason for each size beside the device.
      - doc/hs_quant_schematic.png and doc/hs_ota_schematic.png, made by
        make figures from the committed schematics.
+   * - T1
+     - The model's own residue-corrected difference from the transistors
+       over 200 cycles was 0.19, 0.44 and 0.25 count, as large as the fine
+       errors it signs. Its record added self-heating that the transistors
+       did not have, and its leak carried C_par.
+     - high
+     - Both sides run without self-heating in mod_run's record, the leak is
+       1 - C_s/(C_int A_0), and a 44-cycle run of the macro with forced
+       decisions measures what each transfer adds by bit, chop state and bit
+       before, and what the reset and the C_int swap leave (model/steps.py,
+       doc/failures/model_integrator_terms.rst). delta-VBE is fitted on its
+       own (residual 3.6 uV at tt).
+     - Project row model_agreement_corrected (mod_run, at most 0.05 count at
+       every corner): {T1_RESULT}
+   * - T2
+     - The trim weights were devices of unlike W and L, so the steps ran
+       from 1.22 % to 4.47 % at slow_cold against one step in the datasheet.
+     - high
+     - The trim is rebuilt from groups of one unit device with the same
+       switch in each group, so every weight is a ratio of unit counts
+       (doc/trim.rst).
+     - Project rows trim_step_max, trim_step_min and trim_law (trim_steps at
+       every corner): {T2_RESULT}
+   * - T3
+     - One noisy conversion decided the trim, so the fine error of a corner
+       was one draw of the trim code.
+     - medium
+     - The trim reads the mean of four fine conversions. The model bench runs
+       the whole procedure for 30 noise seeds with the die 0.1 C above and
+       below 27 C and reports the worst fine error over every code chosen.
+       The datasheet states the 0.1 C.
+     - model bench, fine_error_c and the codes chosen: {T3_RESULT}
+   * - T4
+     - coarse_error on a 5 C grid could only take a few values, since 5 C is
+       3.33 coarse steps.
+     - medium
+     - coarse_error_c is swept on a 0.25 C grid, fine_error_c on a 1 C grid.
+     - model bench coarse_error_c: {T4_RESULT}
+   * - T5
+     - The signal-side switch of C_vbe opened before the OTA-side switches,
+       so its channel charge depended on VBE.
+     - medium
+     - hs_ctrl runs ph1 and ph2 from a delayed clock and drives the right
+       plate switches from early copies that end at the clk edge, so they
+       open 1.6 ns or more before the left plate switches
+       (doc/failures/hs_ctrl_plate_order.rst).
+     - Project rows ctrl_plate_order and ctrl_steering_float (ctrl_check,
+       at most 0 at every corner): {T5_RESULT}
+   * - T6
+     - Two 200-cycle records a corner and a fault that reran one made CI
+       take 64 to 85 minutes, about 160 minutes on two cores.
+     - medium
+     - One record a corner in mod_run, which also fits and runs the model.
+       The model bench keeps the fit, trim, sweeps and resolution. Long
+       benches get time-outs of three times their run. .ci/run prints its
+       wall time and the CPU time of its children.
+     - {T6_RESULT}
+   * - T7
+     - The reading moved 0.9 C across the supply range (-3.75 C/V at tt),
+       which no row showed because every corner trims and runs at its own
+       supply.
+     - medium
+     - Measured apart, hs_bias gave 0.094 C/V and the trim mirror chain of
+       hs_frontend the rest. The rebuilt chain keeps every NMOS output under
+       a cascode (doc/failures/hs_frontend_supply_rejection.rst).
+     - Project row supply_sensitivity (at most 1 C/V at tt): {T7_RESULT}
