@@ -18,14 +18,16 @@ side          groups (units)          bit
 ============  ======================  ===================================
 diode pa      27, 6                   trim3 removes the 6
 outputs of pa 37, 1, 2, 4             trim0, trim1, trim2 add 1, 2, 4
-diode nb, nc  18, 22                  trim5 removes the 22
-outputs of nb 33, 16                  trim4 adds the 16
+diode nb, nc  22, 27                  trim5 removes the 27
+outputs of nb 37, 18                  trim4 adds the 18
 diode vgp     2 unit sources          none
 ============  ======================  ===================================
 
-The ideal counts give steps of 2.16 % to 2.97 % and a largest deviation
-from the law of 0.83 %. The counts lean the coarse factors slightly above
-the law, because the chain compresses them by 0.3 % to 1 % at the corners.
+The counts lean the coarse factors slightly above the law (trim3 by 0.3 %,
+trim5 by 1.1 %, trim4 by 0.1 %), because the chain compresses them by 0.3 %
+to 1 % at the corners. A trim5 diode of 44 and 20 units sits on the law and
+left the step at code 32 at 1.35 % to 1.71 % (trim_steps bench, schematic,
+runs build/sim_trim_r4_CORNER).
 The fine bits add linearly to 37 units, so they deviate from the law by up
 to 0.39 % on their own.
 
@@ -45,31 +47,82 @@ trim4, trim5                                    about 0.1 % of its current at fa
 switches of trim0..2   W 2 L 0.5 a unit finger  pass nc near 0.7 V at slow_cold, and sit at
                                                 negative VGS when off
 diode vgp              two unit sources         halves the settling time of vgp
+MKR                    W 20 L 0.5               cascode of MNR, W/L 40
+MNS, MDN               W 0.5 L 4                W/L 1/8 of the hs_bias unit, so the replica
+                                                draws about 0.3 uA at tt
+MPS, MPR               3 and 2 PMOS units       put MDN at the density of the hs_bias unit
+MDK                    W 6.6 L 0.5              2.6 times the density match of MKR, because
+                                                the DIBL of MKR at 0.5 V of VDS lowers its VGS
+                                                by about 40 mV
 =====================  =======================  ================================================
 
-The diode group of 18 NMOS units and the output group of 33 units have no
+The diode group of 22 NMOS units and the output group of 37 units have no
 switch. The cascode of every NMOS output holds its drain near nb, so the
 output current does not follow VDD. The PMOS outputs move by 0.3 % over
 their range of drain voltage, so their switches need no replica. The cell
-has 57 instances (54 MOS devices, 3 wire capacitors).
+has 62 instances (59 MOS devices, 3 wire capacitors).
+
+Copy of vbn
+-----------
+
+MNR (W 2 um, L 2 um) copies the NMOS unit of hs_bias into the diode pa.
+Every unit of hs_bias sits at the drain voltage vbn under a cascode whose
+gate z is one VGS above vbn, and z is not a port. MNR gets the same drain
+voltage from its cascode MKR, whose gate kg is made by a replica stack. MNS
+copies vbn at W/L 1/8 into the PMOS diode pr, and two thirds of that
+current run through the diode MDN, at the current density of the hs_bias
+unit, and the diode MDK stacked on it. MDN therefore sits at vbn, kg one
+VGS of MKR above it and the drain dr of MNR within 20 mV of vbn from -40 C
+to 125 C at every corner.
+
+The replica takes its current from vbn and not from pa. A replica fed from
+pa closes a loop through MKR that has a state at zero current. A revision
+with such a replica (not committed) stopped in the supply_sensitivity bench
+at slow_cold, because VBE still moved 22.9 uV in the tenth microsecond after
+power-up at 1.08 V (schematic, its run folder was reused).
+
+The gain from the core current of hs_bias (MN2) to the mean current of the
+nine unit sources at code 32 was read from private operating-point decks of
+the schematics of hs_bias and hs_frontend at the supply and process of each
+corner (decks in build/gain, tag g).
+
+==========  ======  ==================  ===================  ===========
+corner      temp C  core current (uA)   unit current (uA)    gain
+==========  ======  ==================  ===================  ===========
+tt          -40     0.7738              0.7303               0.9437
+tt          27      1.0008              0.9438               0.9430
+tt          125     1.3491              1.2728               0.9434
+slow_cold   -40     0.6933              0.6379               0.9200
+slow_cold   27      0.8984              0.8302               0.9240
+slow_cold   125     1.2089              1.1225               0.9285
+fast_hot    -40     0.8711              0.8385               0.9626
+fast_hot    27      1.1253              1.0778               0.9578
+fast_hot    125     1.5229              1.4562               0.9562
+==========  ======  ==================  ===================  ===========
+
+From -40 C to 125 C the gain moves by -0.03 % at tt, +0.92 % at slow_cold
+and -0.67 % at fast_hot. The same decks on the front end before the
+replica gave +14.3 %, +17.2 % and +11.7 %, and a unit current of 0.9306 uA
+at tt and 27 C, so the unit current is now 1.4 % higher.
 
 Results
 -------
 
 Every figure below is from the schematic of hs_frontend with the schematic
-of hs_bias, at the commit that added this section.
+of hs_bias, at the commit that added the replica gate of MKR. Each run
+folder is named after the table.
 
 The trim_steps bench runs one operating point at every code at the
-corner's supply and temperature
-(``signoff sim signoff/hatsense.toml trim_steps --corner CORNER``).
+corner's supply and temperature (``signoff sim signoff/hatsense.toml
+trim_steps --corner CORNER --out build/sim_trim_g_CORNER``).
 
-==========  ============  ============  =================
-corner      step_max_pct  step_min_pct  law_deviation_pct
-==========  ============  ============  =================
-tt          2.712         2.308         0.477
-slow_cold   2.724         2.294         0.441
-fast_hot    2.742         2.118         0.884
-==========  ============  ============  =================
+==========  ============  ============  =================  ==================
+corner      step_max_pct  step_min_pct  law_deviation_pct  unit at code 32 uA
+==========  ============  ============  =================  ==================
+tt          2.773         2.309         0.542              0.9446
+slow_cold   2.842         2.266         0.494              0.6390
+fast_hot    2.739         2.141         0.740              1.4597
+==========  ============  ============  =================  ==================
 
 The limits are a step of at most 3.0 % and at least 2.0 % and a deviation
 of at most 1 % at every corner. At fast_hot the unit sources see a drain
@@ -78,24 +131,46 @@ outputs sit 0.8 V below their diode. Both compress the range of the unit
 current by about 1.1 %, which is where the fast_hot deviation comes from.
 
 The model bench at fast_hot (``signoff sim signoff/hatsense.toml model
---corner fast_hot``) runs this front end at all 64 codes and ten
-temperatures and completes, but reads 3.33 C of fine error after trim at
-124 C, against 2.5 C. The copy of vbn at the input of the chain drifts with
-temperature, which is described in the note on the temperature drift of the
-vbn copy in doc/failures.
+--corner fast_hot``) read 3.33 C of fine error after trim at 124 C, against
+2.5 C, on the front end before the replica gate. It was not run on this
+design, and the transfer constants in model/transfer.json were not fitted
+again (``make transfer``).
 
 The supply_sensitivity bench runs the front end with its bias at trim code
 32 from 1.08 V to 1.32 V and reads the temperature through the model's
 equation (``signoff sim signoff/hatsense.toml supply_sensitivity --corner
-CORNER``). Its row requires at most 1 C/V at tt.
+CORNER --out build/sim_ss_g_CORNER``). Its row requires at most 1 C/V at
+tt.
 
 ==========  ======================  ==================================
 corner      reading_slope_c_per_v   unit current change, 1.08 to 1.32 V
 ==========  ======================  ==================================
-tt          0.269                   2.01 %
-slow_cold   0.093                   2.77 %
-fast_hot    0.831                   1.87 %
+tt          0.327                   2.24 %
+slow_cold   0.116                   3.05 %
+fast_hot    0.946                   2.05 %
 ==========  ======================  ==================================
+
+The reading moves more with the supply than on the front end before the
+replica gate (0.269, 0.093 and 0.831 C/V). The copy MNS has its drain on
+pr, which follows VDD, so the replica current and kg rise with the supply.
+This is the likely cause, but it was not separated.
+
+The other rows that the front end touches were run on the same design with
+``signoff sim signoff/hatsense.toml BENCH --corner CORNER --out FOLDER``.
+
+====================  ==============  ===========  =========================
+row                   bench           corner       result
+====================  ==============  ===========  =========================
+current_ratio_error   frontend_ratio  tt           sigma 0.357 %
+bias_startup          bias_startup    tt           0.114 us
+bias_startup          bias_startup    slow_cold    0.271 us
+bias_startup          bias_startup    fast_hot     0.141 us
+supply_current        supply          tt           39.793 uA
+====================  ==============  ===========  =========================
+
+The folders are build/sim_ratio_g, build/sim_startup_g_CORNER and
+build/sim_supply_g. The limits are a sigma of at most 0.6 %, a start-up
+within 20 us and at most 40 uA for the whole macro.
 
 Mismatch
 --------
@@ -107,11 +182,13 @@ build/trim_mismatch``, so no more than two simulations run at once, and it
 takes about 4 minutes. The largest and smallest step of each sample are in
 the command.log of each sample's folder.
 
-In the run on the design above (schematic), 29 samples gave a result. Every
+In the run on the design before the replica gate (schematic), 29 samples
+gave a result. Every
 one of them is monotonic, with a smallest step of 1.04 %. The largest step
 is 5.90 %, and 17 of the 29 samples have a step above 3.0 %, with a median
 largest step of 3.14 %. The 30th sample (sample 23) stopped with a singular
 matrix at the gate of the off switch SWB1, which the bench counts as a
 failure, so the run as a whole failed. The steps follow the mismatch of
 the unit groups in weak inversion, so an even trim for every part needs
-larger groups than the cell carries now.
+larger groups than the cell carries now. The run was not repeated on the
+current design.

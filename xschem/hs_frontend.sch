@@ -21,7 +21,7 @@ C {ipin.sym} 0 -100 0 0 {name=p11 lab=sel_b}
 C {opin.sym} 120 -400 0 0 {name=p12 lab=vbe}
 
 T {trim reference} 0 -20 0 0 0.3 0.3 {}
-T {MKR holds the drain of MNR near 0.1 V whatever pa and VDD do, because the NMOS output current rises about 0.5 % for every 10 mV of drain voltage.} 0 0 0 0 0.2 0.2 {}
+T {MKR holds the drain of MNR near vbn over temperature and supply, as the cascodes of hs_bias hold its own units, because the L 2 um copy gains about 0.6 % for every 10 mV of drain voltage.} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MNR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l1 lab=dr}
 C {lab_pin.sym} 80 220 0 0 {name=l2 lab=vbn}
@@ -30,10 +30,10 @@ C {lab_pin.sym} 120 220 0 1 {name=l4 lab=VSS}
 T {copy of the NMOS unit of hs_bias} 140 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MKR l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l5 lab=pa}
-C {lab_pin.sym} 80 100 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 80 100 0 0 {name=l6 lab=kg}
 C {lab_pin.sym} 120 130 0 1 {name=l7 lab=dr}
 C {lab_pin.sym} 120 100 0 1 {name=l8 lab=VSS}
-T {self-cascode, W/L 40} 140 110 0 0 0.2 0.2 {}
+T {cascode, W/L 40, gate from the replica kg} 140 110 0 0 0.2 0.2 {}
 T {diode pa, trim3 removes 6 of 33 units} 500 -20 0 0 0.3 0.3 {}
 T {PMOS unit W 0.5 L 4 at W/L 1/8. A group of n units is one instance with n fingers of the unit width, so that every weight is a count. The small unit keeps pa and nc settled within 2 us of power-up at slow_cold. The PMOS outputs need no switch replica, because their drains all sit near nc.} 500 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPA0 l=4u w=13.5u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -94,35 +94,35 @@ C {lab_pin.sym} 2520 190 0 1 {name=l53 lab=db3}
 C {lab_pin.sym} 2480 220 0 0 {name=l54 lab=trim2}
 C {lab_pin.sym} 2520 250 0 1 {name=l55 lab=nc}
 C {lab_pin.sym} 2520 220 0 1 {name=l56 lab=VSS}
-T {stacked diode nb, nc, trim5 removes 22 of 40 units} 2900 -20 0 0 0.3 0.3 {}
+T {stacked diode nb, nc, trim5 removes 27 of 49 units} 2900 -20 0 0 0.3 0.3 {}
 T {NMOS unit W 0.5 L 16, four times the current density of W 1 L 8 at the same area, so that nb stays above 4 VT at fast_hot. Cascode fingers are L 8, W 0.5 in the diode and W 0.3 on the outputs. The diode cascode runs at a small VDS, and the narrower output cascode puts the output drains back near nb.} 2900 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=MKN0 l=8u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=MKN0 l=8u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 190 0 1 {name=l61 lab=nc}
 C {lab_pin.sym} 2980 220 0 0 {name=l62 lab=nc}
 C {lab_pin.sym} 3020 250 0 1 {name=l63 lab=nb}
 C {lab_pin.sym} 3020 220 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 340 0 0 {name=MNN0 l=16u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 340 0 0 {name=MNN0 l=16u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 310 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 2980 340 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 3020 370 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 3020 340 0 1 {name=l68 lab=VSS}
-T {18 units, no switch} 3040 350 0 0 0.2 0.2 {}
+T {22 units, no switch. 49/22 sets the trim5 factor 1 % above the law, because the chain compresses it.} 3040 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=SWN1 l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 70 0 1 {name=l69 lab=nc}
 C {lab_pin.sym} 3380 100 0 0 {name=l70 lab=trim5_n}
 C {lab_pin.sym} 3420 130 0 1 {name=l71 lab=cn1}
 C {lab_pin.sym} 3420 100 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 220 0 0 {name=MKN1 l=8u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 220 0 0 {name=MKN1 l=8u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 190 0 1 {name=l73 lab=cn1}
 C {lab_pin.sym} 3380 220 0 0 {name=l74 lab=nc}
 C {lab_pin.sym} 3420 250 0 1 {name=l75 lab=dn1}
 C {lab_pin.sym} 3420 220 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 340 0 0 {name=MNN1 l=16u w=11u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 340 0 0 {name=MNN1 l=16u w=13.5u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 310 0 1 {name=l77 lab=dn1}
 C {lab_pin.sym} 3380 340 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 3420 370 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 3420 340 0 1 {name=l80 lab=VSS}
-T {22 units, in while trim5 is low. One minimum switch, because a switch of unit fingers leaked 23 nA at fast_hot.} 3440 350 0 0 0.2 0.2 {}
+T {27 units, in while trim5 is low. One minimum switch, because a switch of unit fingers leaked 23 nA at fast_hot.} 3440 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 70 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 3780 100 0 0 {name=l82 lab=trim5}
@@ -134,34 +134,34 @@ C {lab_pin.sym} 3820 190 0 1 {name=l85 lab=trim5_n}
 C {lab_pin.sym} 3780 220 0 0 {name=l86 lab=trim5}
 C {lab_pin.sym} 3820 250 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 3820 220 0 1 {name=l88 lab=VSS}
-T {outputs of nb into vgp, trim4 adds 16 units to 33} 4200 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 220 0 0 {name=MKC0 l=8u w=9.9u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {outputs of nb into vgp, trim4 adds 18 units to 37} 4200 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 220 0 0 {name=MKC0 l=8u w=11.1u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 190 0 1 {name=l93 lab=vgp}
 C {lab_pin.sym} 4180 220 0 0 {name=l94 lab=nc}
 C {lab_pin.sym} 4220 250 0 1 {name=l95 lab=dc0}
 C {lab_pin.sym} 4220 220 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 340 0 0 {name=MNC0 l=16u w=16.5u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 340 0 0 {name=MNC0 l=16u w=18.5u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 310 0 1 {name=l97 lab=dc0}
 C {lab_pin.sym} 4180 340 0 0 {name=l98 lab=nb}
 C {lab_pin.sym} 4220 370 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 4220 340 0 1 {name=l100 lab=VSS}
-T {33 units, drain straight to vgp behind its cascode} 4240 350 0 0 0.2 0.2 {}
+T {37 units, drain straight to vgp behind its cascode. With the diode of 49 they take back the 10 % that the replica gate adds to MNR.} 4240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=SWC1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 70 0 1 {name=l101 lab=vgp}
 C {lab_pin.sym} 4580 100 0 0 {name=l102 lab=trim4}
 C {lab_pin.sym} 4620 130 0 1 {name=l103 lab=cc1}
 C {lab_pin.sym} 4620 100 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=MKC1 l=8u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=MKC1 l=8u w=5.4u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 190 0 1 {name=l105 lab=cc1}
 C {lab_pin.sym} 4580 220 0 0 {name=l106 lab=nc}
 C {lab_pin.sym} 4620 250 0 1 {name=l107 lab=dc1}
 C {lab_pin.sym} 4620 220 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 340 0 0 {name=MNC1 l=16u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 340 0 0 {name=MNC1 l=16u w=9u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 310 0 1 {name=l109 lab=dc1}
 C {lab_pin.sym} 4580 340 0 0 {name=l110 lab=nb}
 C {lab_pin.sym} 4620 370 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 4620 340 0 1 {name=l112 lab=VSS}
-T {16 units, in while trim4 is high. Minimum switch, because a switch of unit fingers leaked 31 nA from vgp at fast_hot.} 4640 350 0 0 0.2 0.2 {}
+T {18 units, in while trim4 is high. Minimum switch, because a switch of unit fingers leaked 31 nA from vgp at fast_hot.} 4640 350 0 0 0.2 0.2 {}
 T {diode vgp} 5000 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MPC0 l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 70 0 1 {name=l113 lab=VDD}
@@ -169,6 +169,39 @@ C {lab_pin.sym} 4980 100 0 0 {name=l114 lab=vgp}
 C {lab_pin.sym} 5020 130 0 1 {name=l115 lab=vgp}
 C {lab_pin.sym} 5020 100 0 1 {name=l116 lab=VDD}
 T {two unit sources, so that vgp slews and settles twice as fast after power-up} 5040 110 0 0 0.2 0.2 {}
+
+T {replica gate kg of MKR} 5400 -20 0 0 0.3 0.3 {}
+T {kg sits one VGS of MKR above vbn, as z does in hs_bias. With its gate on vbn, MKR held MNR 0.2 V below vbn at -40 C and 55 mV below at 125 C, and the chain gain rose 14 % over temperature at tt. The replica takes its current from its own copy of vbn and not from pa, because a replica fed from pa closes a loop through MKR that has a state at zero current, and it settled too slowly after power-up at slow_cold.} 5400 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 460 0 0 {name=MNS l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 430 0 1 {name=l300 lab=pr}
+C {lab_pin.sym} 5380 460 0 0 {name=l301 lab=vbn}
+C {lab_pin.sym} 5420 490 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 5420 460 0 1 {name=l303 lab=VSS}
+T {W/L 1/8 of the unit, a fifth of the core current at tt with the DIBL of its high drain} 5440 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 100 0 0 {name=MPS l=4u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5820 70 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 5780 100 0 0 {name=l305 lab=pr}
+C {lab_pin.sym} 5820 130 0 1 {name=l306 lab=pr}
+C {lab_pin.sym} 5820 100 0 1 {name=l307 lab=VDD}
+T {3 units, diode. The replica gets 2/3 of the MNS current, which puts MDN at the unit density.} 5840 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 100 0 0 {name=MPR l=4u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 70 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} 5380 100 0 0 {name=l309 lab=pr}
+C {lab_pin.sym} 5420 130 0 1 {name=l310 lab=kg}
+C {lab_pin.sym} 5420 100 0 1 {name=l311 lab=VDD}
+T {2 units} 5440 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 220 0 0 {name=MDK l=0.5u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 190 0 1 {name=l312 lab=kg}
+C {lab_pin.sym} 5380 220 0 0 {name=l313 lab=kg}
+C {lab_pin.sym} 5420 250 0 1 {name=l314 lab=yr}
+C {lab_pin.sym} 5420 220 0 1 {name=l315 lab=VSS}
+T {2.6 times wider than the MKR density match. MKR runs at about 0.5 V of VDS and the DIBL of L 0.5 um lowers its VGS by 40 mV, so the wider diode keeps dr within 20 mV of vbn at every corner.} 5440 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 340 0 0 {name=MDN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 310 0 1 {name=l316 lab=yr}
+C {lab_pin.sym} 5380 340 0 0 {name=l317 lab=yr}
+C {lab_pin.sym} 5420 370 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 5420 340 0 1 {name=l319 lab=VSS}
+T {as MNS, at the density of the hs_bias unit, so yr sits at vbn} 5440 350 0 0 0.2 0.2 {}
 
 T {unit sources, 3 by 3, MU5 is the centre} 0 500 0 0 0.3 0.3 {}
 T {W 10 L 10 (100 um2) at W/L 1 keeps the 1:8 sigma near 0.34 % and leaves V_DS 0.28 V at slow_cold. W 18 L 5 gave 0.62 %. Every unit is its own instance.} 0 530 0 0 0.2 0.2 {}
