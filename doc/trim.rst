@@ -48,10 +48,10 @@ switches of trim0..2   W 2 L 0.5 a unit finger  pass nc near 0.7 V at slow_cold,
                                                 negative VGS when off
 diode vgp              two unit sources         halves the settling time of vgp
 MKR                    W 20 L 0.5               cascode of MNR, W/L 40
-MNS, MDN               W 0.5 L 4                W/L 1/8 of the hs_bias unit, so the replica
-                                                draws about 0.3 uA at tt
-MPS, MPR               3 and 2 PMOS units       put MDN at the density of the hs_bias unit
-MDK                    W 6.6 L 0.5              2.6 times the density match of MKR, because
+MNS, MDN               W 0.5 L 8                W/L 1/16 of the hs_bias unit, so the replica
+                                                draws about 0.19 uA at tt
+MPS, MPR               3 and 2 PMOS units       put MDN near the density of the hs_bias unit
+MDK                    W 5 L 0.5                3.3 times the density match of MKR, because
                                                 the DIBL of MKR at 0.5 V of VDS lowers its VGS
                                                 by about 40 mV
 =====================  =======================  ================================================
@@ -69,11 +69,11 @@ MNR (W 2 um, L 2 um) copies the NMOS unit of hs_bias into the diode pa.
 Every unit of hs_bias sits at the drain voltage vbn under a cascode whose
 gate z is one VGS above vbn, and z is not a port. MNR gets the same drain
 voltage from its cascode MKR, whose gate kg is made by a replica stack. MNS
-copies vbn at W/L 1/8 into the PMOS diode pr, and two thirds of that
-current run through the diode MDN, at the current density of the hs_bias
-unit, and the diode MDK stacked on it. MDN therefore sits at vbn, kg one
-VGS of MKR above it and the drain dr of MNR within 20 mV of vbn from -40 C
-to 125 C at every corner.
+copies vbn at W/L 1/16 into the PMOS diode pr, and two thirds of that
+current run through the diode MDN, near the current density of the hs_bias
+unit, and the diode MDK stacked on it. MDN sits 16 mV below vbn at tt, kg
+one VGS of MKR above that, and the drain dr of MNR stays within 25 mV of
+vbn from -40 C to 125 C at every corner.
 
 The replica takes its current from vbn and not from pa. A replica fed from
 pa closes a loop through MKR that has a state at zero current. A revision
@@ -89,21 +89,21 @@ corner (decks in build/gain, tag g).
 ==========  ======  ==================  ===================  ===========
 corner      temp C  core current (uA)   unit current (uA)    gain
 ==========  ======  ==================  ===================  ===========
-tt          -40     0.7738              0.7303               0.9437
-tt          27      1.0008              0.9438               0.9430
-tt          125     1.3491              1.2728               0.9434
-slow_cold   -40     0.6933              0.6379               0.9200
-slow_cold   27      0.8984              0.8302               0.9240
-slow_cold   125     1.2089              1.1225               0.9285
-fast_hot    -40     0.8711              0.8385               0.9626
-fast_hot    27      1.1253              1.0778               0.9578
-fast_hot    125     1.5229              1.4562               0.9562
+tt          -40     0.7738              0.7299               0.9433
+tt          27      1.0008              0.9418               0.9411
+tt          125     1.3491              1.2681               0.9400
+slow_cold   -40     0.6933              0.6388               0.9214
+slow_cold   27      0.8984              0.8298               0.9237
+slow_cold   125     1.2089              1.1197               0.9262
+fast_hot    -40     0.8711              0.8367               0.9606
+fast_hot    27      1.1253              1.0740               0.9545
+fast_hot    125     1.5229              1.4502               0.9523
 ==========  ======  ==================  ===================  ===========
 
-From -40 C to 125 C the gain moves by -0.03 % at tt, +0.92 % at slow_cold
-and -0.67 % at fast_hot. The same decks on the front end before the
+From -40 C to 125 C the gain moves by -0.35 % at tt, +0.52 % at slow_cold
+and -0.87 % at fast_hot. The same decks on the front end before the
 replica gave +14.3 %, +17.2 % and +11.7 %, and a unit current of 0.9306 uA
-at tt and 27 C, so the unit current is now 1.4 % higher.
+at tt and 27 C, so the unit current is now 1.2 % higher.
 
 Results
 -------
@@ -119,9 +119,9 @@ trim_steps --corner CORNER --out build/sim_trim_g_CORNER``).
 ==========  ============  ============  =================  ==================
 corner      step_max_pct  step_min_pct  law_deviation_pct  unit at code 32 uA
 ==========  ============  ============  =================  ==================
-tt          2.773         2.309         0.542              0.9446
-slow_cold   2.842         2.266         0.494              0.6390
-fast_hot    2.739         2.141         0.740              1.4597
+tt          2.773         2.309         0.543              0.9427
+slow_cold   2.842         2.265         0.493              0.6399
+fast_hot    2.739         2.137         0.745              1.4537
 ==========  ============  ============  =================  ==================
 
 The limits are a step of at most 3.0 % and at least 2.0 % and a deviation
@@ -145,9 +145,9 @@ tt.
 ==========  ======================  ==================================
 corner      reading_slope_c_per_v   unit current change, 1.08 to 1.32 V
 ==========  ======================  ==================================
-tt          0.327                   2.24 %
-slow_cold   0.116                   3.05 %
-fast_hot    0.946                   2.05 %
+tt          0.311                   2.18 %
+slow_cold   0.106                   2.98 %
+fast_hot    0.931                   2.02 %
 ==========  ======================  ==================================
 
 The reading moves more with the supply than on the front end before the
@@ -165,7 +165,7 @@ current_ratio_error   frontend_ratio  tt           sigma 0.357 %
 bias_startup          bias_startup    tt           0.114 us
 bias_startup          bias_startup    slow_cold    0.271 us
 bias_startup          bias_startup    fast_hot     0.141 us
-supply_current        supply          tt           39.793 uA
+supply_current        supply          tt           39.643 uA
 ====================  ==============  ===========  =========================
 
 The folders are build/sim_ratio_g, build/sim_startup_g_CORNER and

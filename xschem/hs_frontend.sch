@@ -172,36 +172,36 @@ T {two unit sources, so that vgp slews and settles twice as fast after power-up}
 
 T {replica gate kg of MKR} 5400 -20 0 0 0.3 0.3 {}
 T {kg sits one VGS of MKR above vbn, as z does in hs_bias. With its gate on vbn, MKR held MNR 0.2 V below vbn at -40 C and 55 mV below at 125 C, and the chain gain rose 14 % over temperature at tt. The replica takes its current from its own copy of vbn and not from pa, because a replica fed from pa closes a loop through MKR that has a state at zero current, and it settled too slowly after power-up at slow_cold.} 5400 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 460 0 0 {name=MNS l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 460 0 0 {name=MNS l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 430 0 1 {name=l300 lab=pr}
 C {lab_pin.sym} 5380 460 0 0 {name=l301 lab=vbn}
 C {lab_pin.sym} 5420 490 0 1 {name=l302 lab=VSS}
 C {lab_pin.sym} 5420 460 0 1 {name=l303 lab=VSS}
-T {W/L 1/8 of the unit, a fifth of the core current at tt with the DIBL of its high drain} 5440 470 0 0 0.2 0.2 {}
+T {W/L 1/16 of the unit, a ninth of the core current at tt with the DIBL of its high drain} 5440 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5800 100 0 0 {name=MPS l=4u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 70 0 1 {name=l304 lab=VDD}
 C {lab_pin.sym} 5780 100 0 0 {name=l305 lab=pr}
 C {lab_pin.sym} 5820 130 0 1 {name=l306 lab=pr}
 C {lab_pin.sym} 5820 100 0 1 {name=l307 lab=VDD}
-T {3 units, diode. The replica gets 2/3 of the MNS current, which puts MDN at the unit density.} 5840 110 0 0 0.2 0.2 {}
+T {3 units, diode. The replica gets 2/3 of the MNS current, near the unit density in MDN.} 5840 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 100 0 0 {name=MPR l=4u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 70 0 1 {name=l308 lab=VDD}
 C {lab_pin.sym} 5380 100 0 0 {name=l309 lab=pr}
 C {lab_pin.sym} 5420 130 0 1 {name=l310 lab=kg}
 C {lab_pin.sym} 5420 100 0 1 {name=l311 lab=VDD}
 T {2 units} 5440 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 220 0 0 {name=MDK l=0.5u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 220 0 0 {name=MDK l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 190 0 1 {name=l312 lab=kg}
 C {lab_pin.sym} 5380 220 0 0 {name=l313 lab=kg}
 C {lab_pin.sym} 5420 250 0 1 {name=l314 lab=yr}
 C {lab_pin.sym} 5420 220 0 1 {name=l315 lab=VSS}
-T {2.6 times wider than the MKR density match. MKR runs at about 0.5 V of VDS and the DIBL of L 0.5 um lowers its VGS by 40 mV, so the wider diode keeps dr within 20 mV of vbn at every corner.} 5440 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 340 0 0 {name=MDN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.3 times wider than the MKR density match. MKR runs at about 0.5 V of VDS, where the DIBL of L 0.5 um lowers its VGS by 40 mV, and MDN sits 16 mV below vbn. The width puts dr within 25 mV of vbn at every corner.} 5440 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 340 0 0 {name=MDN l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 310 0 1 {name=l316 lab=yr}
 C {lab_pin.sym} 5380 340 0 0 {name=l317 lab=yr}
 C {lab_pin.sym} 5420 370 0 1 {name=l318 lab=VSS}
 C {lab_pin.sym} 5420 340 0 1 {name=l319 lab=VSS}
-T {as MNS, at the density of the hs_bias unit, so yr sits at vbn} 5440 350 0 0 0.2 0.2 {}
+T {as MNS, near the density of the hs_bias unit, so yr sits near vbn} 5440 350 0 0 0.2 0.2 {}
 
 T {unit sources, 3 by 3, MU5 is the centre} 0 500 0 0 0.3 0.3 {}
 T {W 10 L 10 (100 um2) at W/L 1 keeps the 1:8 sigma near 0.34 % and leaves V_DS 0.28 V at slow_cold. W 18 L 5 gave 0.62 %. Every unit is its own instance.} 0 530 0 0 0.2 0.2 {}

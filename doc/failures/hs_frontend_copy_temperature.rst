@@ -31,23 +31,27 @@ Fix
 ---
 
 The replica now takes its current from its own copy of vbn. MNS (W 0.5 um,
-L 4 um) feeds the PMOS diode pr of three units, and two units of pr drive
-the stacked diodes MDN (W 0.5 um, L 4 um, at the density of the hs_bias
-unit) and MDK (W 6.6 um, L 0.5 um) that set the gate kg of MKR. MDK is 2.6
+L 8 um) feeds the PMOS diode pr of three units, and two units of pr drive
+the stacked diodes MDN (W 0.5 um, L 8 um, near the density of the hs_bias
+unit) and MDK (W 5 um, L 0.5 um) that set the gate kg of MKR. MDK is 3.3
 times wider than a density match with MKR, because MKR runs at about 0.5 V
-of VDS and its DIBL lowers its VGS by about 40 mV. The drain of MNR now
-stays within 20 mV of vbn from -40 C to 125 C at every corner. The NMOS
-diode of the trim grew from 18 and 22 units to 22 and 27, and the NMOS
-outputs from 33 and 16 units to 37 and 18, to take back the current that
-MNR gains.
+of VDS, where its DIBL lowers its VGS by about 40 mV, and MDN sits 16 mV
+below vbn. The drain of MNR now stays within 25 mV of vbn from -40 C to
+125 C at every corner. The NMOS diode of the trim grew from 18 and 22
+units to 22 and 27, and the NMOS outputs from 33 and 16 units to 37 and 18,
+to take back the current that MNR gains.
+
+The previous revision of the cell had MNS and MDN at L 4 um and MDK at W
+6.6 um. Its replica drew 0.31 uA instead of 0.19 uA, and the supply bench
+read 39.793 uA at tt (schematic, the run folder was reused).
 
 The gain from the core current to the unit current at code 32 now moves by
--0.03 % at tt, +0.92 % at slow_cold and -0.67 % at fast_hot from -40 C to
+-0.35 % at tt, +0.52 % at slow_cold and -0.87 % at fast_hot from -40 C to
 125 C (private operating-point decks, schematic, build/gain tag g). The
-unit current at tt and 27 C is 0.9438 uA against 0.9306 uA before. The
+unit current at tt and 27 C is 0.9418 uA against 0.9306 uA before. The
 trim rows are met at the three corners (build/sim_trim_g_CORNER), and
-supply_sensitivity reads 0.327 C/V at tt (build/sim_ss_g_tt). The replica
-draws about 0.3 uA, and the supply bench reads 39.793 uA at tt
+supply_sensitivity reads 0.311 C/V at tt (build/sim_ss_g_tt). The replica
+draws about 0.19 uA, and the supply bench reads 39.643 uA at tt
 (build/sim_supply_g). All runs are ``signoff sim signoff/hatsense.toml``
 on the schematic. The model bench was not run again, and the transfer
 constants in model/transfer.json still come from the front end before the
