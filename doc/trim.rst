@@ -182,13 +182,13 @@ build/trim_mismatch``, so no more than two simulations run at once, and it
 takes about 4 minutes. The largest and smallest step of each sample are in
 the command.log of each sample's folder.
 
-In the run on the design before the replica gate (schematic), 29 samples
-gave a result. Every
-one of them is monotonic, with a smallest step of 1.04 %. The largest step
-is 5.90 %, and 17 of the 29 samples have a step above 3.0 %, with a median
-largest step of 3.14 %. The 30th sample (sample 23) stopped with a singular
-matrix at the gate of the off switch SWB1, which the bench counts as a
-failure, so the run as a whole failed. The steps follow the mismatch of
-the unit groups in weak inversion, so an even trim for every part needs
-larger groups than the cell carries now. The run was not repeated on the
-current design.
+In the run on the current design (``make trim_mismatch``, schematic of
+hs_frontend and hs_bias, on the commit that merged the replica gate of MKR)
+all 30 samples gave a result, and every one is monotonic: the smallest step
+of any sample is 1.07 %. The largest step of a sample runs from 2.71 % to
+7.23 %, and 21 of the 30 samples have a step above 3.0 %. The make target
+fails, because sweeps/trim.toml holds the largest step to 3 % in every
+sample. The steps follow the mismatch of the small unit groups in weak
+inversion, so the trim of a single part can land one code away from the
+code that a uniform 2.5 % step would give, about 0.2 C. An even trim for
+every part needs larger unit groups than the cell carries now.

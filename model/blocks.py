@@ -250,9 +250,22 @@ def write_deck(folder, name, body, environ, celsius=None):
     return path
 
 
+SOURCE_STEPPING = "starting source stepping"
+SINGULAR = "singular matrix"
+
+
 def check_log(text, celsius=None):
-    """Figures printed as 'name = value' by a run's log. Raises on any sign of failure."""
-    reasons = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+    """Figures printed as 'name = value' by a run's log. Raises on any sign of failure.
+
+    A singular matrix met by gmin stepping before a source stepping that went
+    on to converge is no failure, as gmin stepping itself is not.
+    """
+    lines = text.splitlines()
+    lowered = [line.lower() for line in lines]
+    stepped = [index for index, line in enumerate(lowered) if SOURCE_STEPPING in line]
+    recovered = stepped and not any("source stepping failed" in line for line in lowered)
+    reasons = [line.strip() for index, line in enumerate(lines) if FAILURES.search(line)
+               and not (recovered and SINGULAR in lowered[index] and index < stepped[-1])]
     if reasons:
         raise SimulationError(reasons[0])
     if celsius is not None:

@@ -344,6 +344,20 @@ def test_gmin_fallback_passes_source_failure_fails():
         blocks.check_log(rescued.replace("Source stepping completed", "source stepping failed"), 27.0)
 
 
+def test_singular_matrix_in_gmin_stepping_before_source_stepping():
+    print("a singular matrix in gmin stepping that source stepping rescues passes, one after it fails")
+    rescued = ("Note: Starting true gmin stepping\nWarning: singular matrix:  check node x.n1\n"
+               "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+               "Doing analysis at TEMP = -40.000000\nota_offset = 2e-4\n")
+    assert blocks.check_log(rescued, -40.0)["ota_offset"] == pytest.approx(2e-4)
+    with pytest.raises(blocks.SimulationError):
+        blocks.check_log(rescued + "Warning: source stepping failed\n", -40.0)
+    with pytest.raises(blocks.SimulationError):
+        blocks.check_log(rescued + "Warning: singular matrix:  check node x.n2\n", -40.0)
+    with pytest.raises(blocks.SimulationError):
+        blocks.check_log(rescued.replace("Note: Starting source stepping\n", ""), -40.0)
+
+
 def test_capacitor_unit():
     print("the unit is the first XCP instance's width and length")
     assert blocks.capacitor_unit(read("fit_scnet.spice")) == (pytest.approx(5e-6), pytest.approx(5e-6))

@@ -52,7 +52,7 @@ first order.
 
 ## Transfer function
 
-    T [C] = A * code / 4096 + B,    A = 767.90 C,    B = -267.86 C
+    T [C] = A * code / 4096 + B,    A = 769.26 C,    B = -269.60 C
 
 A and B are one straight-line fit for every part, made on the typical
 corner's model at trim code 32 over -40 C to 125 C (`make transfer`, model).
@@ -63,16 +63,16 @@ of a fine conversion is 0.19 C, and one count of a coarse conversion is
 ## One-point trim
 
 The trim scales the current of the bipolar front end in 64 steps of 2.5 %,
-which moves VBE by a PTAT amount and the reading by about -0.187 C a code.
+which moves VBE by a PTAT amount and the reading by about -0.191 C a code.
 Trim each part once, with the die held at 27 C:
 
 1. Set trim[5:0] to 32 and range to 1 (fine).
 2. Hold the die at 27 C and run four fine conversions back to back. Take the
    mean C of their four codes.
 3. Compute the reading R = A * C / 4096 + B.
-4. Compute the new trim code as 32 + round((26.85 - R) / -0.187), and limit
-   it to 0 to 63. The target 26.85 C is the typical part's reading at 27 C
-   (code 1572), not 27.0 C, so the trim keeps the straight-line fit intact.
+4. Compute the new trim code as 32 + round((26.76 - R) / -0.191), and limit
+   it to 0 to 63. The target 26.76 C is the typical part's reading at 27 C
+   (code 1578), not 27.0 C, so the trim keeps the straight-line fit intact.
 5. Store the code and apply it to trim[5:0] from then on.
 
 The noise of one fine conversion is about half a count, so a single
