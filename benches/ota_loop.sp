@@ -74,10 +74,15 @@ Vi3 ota3 net3 dc 0 ac 1
 Ii3 0 ota3 dc 0 ac 0
 
 * Guide the operating point to the running state of each bias core, which
-* also has a zero-current solution in a DC analysis
+* also has a zero-current solution in a DC analysis, and of the front end's
+* trim chain, whose own operating point failed to converge at slow_cold in
+* the second AC analysis without it (levels near tt)
 .nodeset v(xtransfer.xbias.g)={vdd-0.35} v(xtransfer.vbn)=0.3
+.nodeset v(xtransfer.xfe.pa)={vdd-0.38} v(xtransfer.xfe.pr)={vdd-0.39} v(xtransfer.xfe.vgp)={vdd-0.48} v(xtransfer.xfe.nb)=0.27 v(xtransfer.xfe.nc)=0.55 v(xtransfer.xfe.kg)=0.44 v(xtransfer.xfe.dr)=0.28 v(xtransfer.xfe.yr)=0.27 v(xtransfer.vbe)=0.66
 .nodeset v(xhold.xbias.g)={vdd-0.35} v(xhold.vbn)=0.3
+.nodeset v(xhold.xfe.pa)={vdd-0.38} v(xhold.xfe.pr)={vdd-0.39} v(xhold.xfe.vgp)={vdd-0.48} v(xhold.xfe.nb)=0.27 v(xhold.xfe.nc)=0.55 v(xhold.xfe.kg)=0.44 v(xhold.xfe.dr)=0.28 v(xhold.xfe.yr)=0.27 v(xhold.vbe)=0.66
 .nodeset v(xreset.xbias.g)={vdd-0.35} v(xreset.vbn)=0.3
+.nodeset v(xreset.xfe.pa)={vdd-0.38} v(xreset.xfe.pr)={vdd-0.39} v(xreset.xfe.vgp)={vdd-0.48} v(xreset.xfe.nb)=0.27 v(xreset.xfe.nc)=0.55 v(xreset.xfe.kg)=0.44 v(xreset.xfe.dr)=0.28 v(xreset.xfe.yr)=0.27 v(xreset.vbe)=0.66
 
 .control
 set noaskquit
