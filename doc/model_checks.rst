@@ -5,9 +5,12 @@ Model runs outside CI
 corners do not contain. Each run fits the model's parameters from block
 simulations at its corner (hs_ota and hs_quant extracted, the other leaves
 schematic), then trims it at 27 C with the datasheet's procedure and sweeps
-it from -40 C to 125 C in steps of 5 C, as the model bench does. The
-configuration is sweeps/model.toml, and the table below is written by
-`model/checks.py collect` from the runs.
+it from -40 C to 125 C, as the model bench does. The configuration is
+sweeps/model.toml, and the table below is written by `model/checks.py
+collect` from the runs. The runs below were made with the earlier procedure
+(one trim conversion, a 5 C grid) on the circuits of commit 98ca2ae, and
+have not been repeated with the present trim procedure, front end and
+hs_ctrl.
 
 The variants runs move one parameter of the fitted file at a time:
 
@@ -49,6 +52,19 @@ the model, in one run of `make model_checks` on the circuits and model of
 commit 98ca2ae.
 
 .. include:: model_checks_figures.rst
+
+Agreement at a second temperature
+---------------------------------
+
+mod_run compares the model with the transistors over its 200-cycle record at
+the corner's own temperature. `make agreement` runs the same bench at a
+second temperature of each corner (sweeps/agreement.toml): tt at -40 C
+(tt_cold) and at 125 C (tt_hot), slow_cold's process and supply at 27 C
+(slow_27) and fast_hot's at 27 C (fast_27). Each run fits the model at its
+own corner, forced-decision run included, so the comparison covers the
+temperature range of the fitted terms as well as the record.
+
+{AGREEMENT_TEXT}
 
 Self-heating
 ------------

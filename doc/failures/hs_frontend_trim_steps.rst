@@ -17,3 +17,7 @@ trim is 0.54 C at slow_cold and 0.65 C at fast_hot (model, sign-off run of
 changed. The cause inside the trim array was not analysed further.
 To make the steps even, give the low trim bits the same drain voltage and
 switch resistance as the high ones.
+
+The trim was later rebuilt from groups of one unit device, so every weight
+is a ratio of unit counts, and its steps now lie within 2.1 % to 2.9 % at
+every corner (trim_steps bench, doc/trim.rst).

@@ -29,13 +29,24 @@ The five analog leaves and hs_ctrl are built, and the whole macro converts at
 transistor level in ngspice at tt, slow_cold and fast_hot and tracks
 temperature from -40 C to 125 C. hs_quant and hs_ota are drawn by short
 Magic scripts (layout/), pass DRC and LVS in their own configurations, and
-are simulated as extracted netlists in every row of the macro. The
-decimation logic hs_decim (rtl/) counts the bitstream over 512 or 4096
-cycles and goes through the kit's stock OpenROAD flow. A real-number
-SystemVerilog model of the macro (model/) takes its parameters from block
-simulations at each corner and carries the fine and coarse error rows. The
-datasheet is doc/datasheet.md. Every locked row is met, and signoff/pending
-lists the project's own items that are not, with their reasons. CI prints it.
+are simulated as extracted netlists in every row of the macro. hs_frontend
+and hs_scnet have configurations of their own with their drawn rows pending
+until they are drawn. The decimation logic hs_decim (rtl/) counts the
+bitstream over 512 or 4096 cycles and goes through the kit's stock OpenROAD
+flow. A real-number SystemVerilog model of the macro (model/) takes its
+parameters from block simulations at each corner, agrees with the
+transistors to a few hundredths of a count over 200 cycles, and carries the
+fine and coarse error rows. The datasheet is doc/datasheet.md. Every locked
+row is met, and signoff/pending lists the project's own items that are not,
+with their reasons. CI prints it.
+
+The trim of hs_frontend is built from groups of one unit device, so its 64
+steps are even at every corner (doc/trim.rst). Its mirror chain keeps its
+NMOS outputs under cascodes and copies the bias core at the core's own
+drain voltage, so the reading moves by about 0.3 C/V of supply at tt.
+hs_ctrl opens the plate switches on the OTA side of each sampling capacitor
+before those on its signal side, so the charge they leave does not depend
+on VBE.
 
 Whole-circuit transients on this kit stop now and then on "timestep too
 small" when Newton diverges in a MOS model that has no voltage limiting. The
