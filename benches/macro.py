@@ -38,6 +38,15 @@ DENSE_STEP = 0.05e-9
 
 STOP_TIME = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 
+# bs follows the bit latch, which moves only at a decision of the quantizer,
+# while clk is high. A move with clk low, seen at fast_hot, was the
+# integration landing a closed kit latch in its other state in one step: the
+# charge of the latch's inner nodes lies below ngspice's chgtol, so the
+# truncation error check does not see it. A part that shows such a move is
+# run again with the next try and a chgtol below that charge; chgtol 1 fC on
+# every part would cost about 68 % more time.
+JUMP_OPTIONS = "chgtol=1e-15"
+
 VECTORS = "v(clk) v(bs) v(xdut.vbe) v(xdut.sel_a) v(chop) v(xdut.vint) v(xdut.vg) i(vdd)"
 
 DECK = """* hatsense {title}
@@ -132,6 +141,24 @@ def stop_time(log_path):
     return float(match.group(1)) if match else None
 
 
+def bit_moves_with_clock_low(header, rows):
+    """Times at which bs crosses half the supply while clk is low, after the first edge."""
+    columns = {name.lower(): index for index, name in enumerate(header)}
+    missing = [name for name in ("time", "v(clk)", "v(bs)") if name not in columns]
+    if missing:
+        raise RunError(f"the record has no {', '.join(missing)}")
+    time_points = rows[:, columns["time"]]
+    clock = rows[:, columns["v(clk)"]]
+    bit = rows[:, columns["v(bs)"]]
+    level = 0.5 * clock.max()
+    above = bit > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    moments = time_points[index + 1]
+    low = clock[index + 1] < level
+    return [float(moment) for moment, flag in zip(moments, low)
+            if flag and moment > drive.FIRST_EDGE]
+
+
 def part_bounds(total_cycles, part_cycles=PART_CYCLES):
     """Start and stop times of the parts of a run of total_cycles clock cycles.
 
@@ -153,10 +180,13 @@ def state_lines(path):
     return "\n".join(line for line in lines if not SOURCE_NODES.search(line))
 
 
-def write_part(folder, tag, index, start, stop, settings, attempt, state, environ, stops=()):
+def write_part(folder, tag, index, start, stop, settings, attempt, state, environ, stops=(),
+               jumped=False):
     """Deck and driver of one try of one part. Returns the deck's path.
 
-    stops holds the times, in the run's own time, at which earlier tries stopped.
+    stops holds the times, in the run's own time, at which earlier tries
+    stopped. jumped adds JUMP_OPTIONS, after an earlier try in which bs moved
+    with clk low.
     """
     drive_path = os.path.join(folder, f"{tag}_{index}_drive.spice")
     tries = settings.get("tries", TRIES)
@@ -188,7 +218,7 @@ def write_part(folder, tag, index, start, stop, settings, attempt, state, enviro
         root=os.getcwd(), drive=drive_path, forced=forced,
         macro=FORCED_MACRO if forced else "hatsense",
         state="" if first else "* state at the end of the part before\n" + state_lines(state),
-        options=settings.get("options", OPTIONS),
+        options=settings.get("options", OPTIONS) + (" " + JUMP_OPTIONS if jumped else ""),
         supplies=FIRST_SUPPLIES.format(ramp=ramp) if first else LATER_SUPPLIES,
         temperature=f"option temp={celsius}\n" if celsius is not None else "",
         vectors=VECTORS, stop_ns=(stop - start) * 1e9,
@@ -224,8 +254,8 @@ def load_record(path):
 def run(folder, tag, settings, environ=None):
     """Run a whole-macro transient part by part. Returns the path of its whole record.
 
-    A part that stops is run again from the same saved state with the next
-    settings of TRIES.
+    A part that stops, or in which bs moves while clk is low, is run again
+    from the same saved state with the next settings of TRIES.
     """
     environ = os.environ if environ is None else environ
     total = settings["settle"] + settings["cycles"]
@@ -236,19 +266,28 @@ def run(folder, tag, settings, environ=None):
     bounds = part_bounds(total, settings.get("part_cycles", PART_CYCLES))
     for index, (start, stop) in enumerate(bounds):
         stops = []
+        jumped = False
         for attempt in range(len(settings.get("tries", TRIES))):
             deck = write_part(folder, tag, index, start, stop, settings, attempt, state, environ,
-                              stops)
+                              stops, jumped)
             log_path = f"{deck[:-3]}_try{attempt + 1}.log"
             with open(log_path, "w") as log:
                 returncode = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                             stderr=subprocess.STDOUT).returncode
             reasons = failed(log_path, returncode)
             if not reasons:
-                break
-            moment = stop_time(log_path)
-            if moment is not None:
-                stops.append(start + moment)
+                header, rows = load_record(os.path.join(folder, f"{tag}_{index}.txt"))
+                rows[:, 0] += start
+                moves = bit_moves_with_clock_low(header, rows)
+                if not moves:
+                    break
+                reasons = [f"bs moved with clk low at {moves[0] * 1e6:.4f} us"]
+                stops.extend(moves)
+                jumped = True
+            else:
+                moment = stop_time(log_path)
+                if moment is not None:
+                    stops.append(start + moment)
             print(f"macro: {tag} part {index} try {attempt + 1} failed: {reasons[0]}",
                   file=sys.stderr)
         else:

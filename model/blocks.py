@@ -391,33 +391,59 @@ print vbe_1_early
 """
 
 
+# Trim sweep: the first code settles from the supply ramp, each later one
+# for TRIM_WINDOW after its bits step, and VBE is read TRIM_READ before the
+# end of its window and TRIM_EARLY before that, to check that it settled.
+TRIM_FIRST = 12e-6
+TRIM_WINDOW = 4e-6
+TRIM_READ = 0.1e-6
+TRIM_EARLY = 1e-6
+TRIM_EDGE = 10e-9
+
+
+def trim_windows(codes):
+    """End time of each code's window in one trim sweep."""
+    return [TRIM_FIRST + index * TRIM_WINDOW for index in range(len(codes))]
+
+
 def trim_deck(codes, load, vdd):
-    """QA at one unit at each trim code in turn, each from its own supply ramp."""
-    sources = "\n".join(f"Vt{5 - index} s{5 - index} 0 0\n"
-                        f"XRT{5 - index} s{5 - index} t{5 - index} 0 rppd w=0.5e-6 l=20e-6 m=1 b=0"
-                        for index in range(6))
+    """QA at one unit at each trim code in turn, in one transient from a supply ramp.
+
+    Adjacent codes differ by one trim step, so each window after the first
+    only settles a step of 2.5 % in the unit current, not a power-up.
+    """
+    ends = trim_windows(codes)
+    sources = []
+    for index in range(6):
+        bit = 5 - index
+        points = []
+        level = None
+        for number, code in enumerate(codes):
+            value = vdd if trim_bits(code)[index] else 0.0
+            start = 0.0 if number == 0 else ends[number - 1]
+            if level is None:
+                points.append(f"0 {value}")
+            elif value != level:
+                points.append(f"{start:.6e} {level} {start + TRIM_EDGE:.6e} {value}")
+            level = value
+        sources.append(f"Vt{bit} s{bit} 0 pwl({' '.join(points)})\n"
+                       f"XRT{bit} s{bit} t{bit} 0 rppd w=0.5e-6 l=20e-6 m=1 b=0")
     sel = "Vsa sa 0 0\nVsb sb 0 pwl(0 0 1u {vdd})"
-    steps = []
-    for code in codes:
-        alters = "\n".join(f"alter vt{5 - index} dc = {vdd if bit else 0}"
-                           for index, bit in enumerate(trim_bits(code)))
-        steps.append(f"""* code {code}
-{alters}
-tran 2n 12u uic
-let iqa = abs(@q.x1.xqa.qnpn13g2[ie])
-meas tran current_{code:02d} FIND iqa AT=11.9u
-meas tran vbe_{code:02d} FIND v(vbe) AT=11.9u
-meas tran early_{code:02d} FIND v(vbe) AT=9.9u
+    reads = []
+    for code, end in zip(codes, ends):
+        reads.append(f"""meas tran current_{code:02d} FIND iqa AT={end - TRIM_READ:.6e}
+meas tran vbe_{code:02d} FIND v(vbe) AT={end - TRIM_READ:.6e}
+meas tran early_{code:02d} FIND v(vbe) AT={end - TRIM_READ - TRIM_EARLY:.6e}
 print current_{code:02d}
 print vbe_{code:02d}
 print early_{code:02d}
-destroy all
 """)
+    sources_text = "\n".join(sources)
     return f"""* supply ramp, so that the bias starts as at power-up
 Vdd vdd 0 pwl(0 0 1u {{vdd}})
 
-* trim bits from sources that each step sets
-{sources}
+* trim bits, each stepping where the code of the next window needs it
+{sources_text}
 
 {frontend_cells("", sel)}
 * sampling capacitors on vbe
@@ -427,7 +453,9 @@ CL vbe 0 {load:.6e}
 .save v(vbe) @q.x1.xqa.qnpn13g2[ie]
 
 .control
-{''.join(steps)}.endc
+tran 2n {ends[-1]:.6e} uic
+let iqa = abs(@q.x1.xqa.qnpn13g2[ie])
+{''.join(reads)}.endc
 .end
 """
 

@@ -25,7 +25,8 @@ T_REFERENCE = 300.15
 
 TEMPERATURES = tuple(round(value, 2) for value in np.linspace(-40.0, 125.0, 10))
 TRIM_CELSIUS = 27.0
-TRIM_GROUPS = 4
+# Eight sweeps of eight adjacent codes, so no sweep steps four bits at once
+TRIM_GROUPS = 8
 WORKERS = 4
 
 # Noise spectra from 1 kHz, about the rate of a coarse conversion. Slower
@@ -234,7 +235,9 @@ def parameters(environ, folder, workers=WORKERS, self_heating=False, measured=Tr
             ["current_p", "current_1", "vbe_p", "vbe_1", "vbe_p_early", "vbe_1_early"], celsius)))
     codes = list(range(64))
     for group in range(TRIM_GROUPS):
-        part = codes[group::TRIM_GROUPS]
+        # Adjacent codes in one sweep, so each step settles one trim step
+        size = len(codes) // TRIM_GROUPS
+        part = codes[group * size:(group + 1) * size]
         name = f"trim_{group}"
         required = [f"{kind}_{code:02d}" for code in part for kind in ("current", "vbe", "early")]
         jobs.append((name, lambda name=name, part=part, required=required: blocks.run(

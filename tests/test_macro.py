@@ -133,3 +133,40 @@ def test_dense_breakpoints_around_a_stop(tmp_path):
     assert min(near) == pytest.approx((local - 20e-9) * 1e9, abs=1e-3)
     assert max(near) == pytest.approx((local + 10e-9) * 1e9, abs=1e-3)
     assert len(near) == 601
+
+
+def clocked_record(bit_edges):
+    """A record of four cycles after the first edge, clk and bs as ideal steps."""
+    period = macro.drive.PERIOD
+    time_points = np.linspace(0.0, macro.drive.FIRST_EDGE + 4 * period, 40001)
+    phase = (time_points - macro.drive.FIRST_EDGE) % period
+    clock = np.where((time_points >= macro.drive.FIRST_EDGE) & (phase < period / 2), 1.2, 0.0)
+    bit = np.zeros_like(time_points)
+    for moment in bit_edges:
+        bit = np.where(time_points >= moment, 1.2 - bit, bit)
+    header = ["time", "v(clk)", "v(bs)"]
+    return header, np.column_stack([time_points, clock, bit])
+
+
+def test_bit_move_in_ph1_passes():
+    print("bs that moves only while clk is high is no reason to run a part again")
+    edge = macro.drive.FIRST_EDGE
+    header, rows = clocked_record([edge + 40e-9, edge + macro.drive.PERIOD + 60e-9])
+    assert macro.bit_moves_with_clock_low(header, rows) == []
+
+
+def test_bit_move_with_clock_low_is_found():
+    print("bs that moves 5 ns after a falling clk edge is found, at its time")
+    edge = macro.drive.FIRST_EDGE
+    moment = edge + 1.5 * macro.drive.PERIOD + 5e-9
+    header, rows = clocked_record([edge + 40e-9, moment])
+    moves = macro.bit_moves_with_clock_low(header, rows)
+    assert len(moves) == 1
+    assert moves[0] == pytest.approx(moment, abs=1e-9)
+
+
+def test_bit_check_needs_its_columns():
+    print("a record without bs cannot be checked, and fails")
+    header, rows = clocked_record([])
+    with pytest.raises(macro.RunError):
+        macro.bit_moves_with_clock_low(["time", "v(clk)", "v(vint)"], rows)
