@@ -217,14 +217,16 @@ schematic or the extracted layout.
    * - M2
      - Trimming to exactly 27.0 C undoes the straight-line fit.
      - medium
-     - The trim target is the typical part's reading at 27 C, 26.85 C (the
-       fit's residual there is -0.21 C), printed in the datasheet.
-     - Not met as written. At tt the trim conversion read one count below
-       the target, so the trim moved one code, and the fine error after
-       trim is 0.83 C against 0.48 C before (model bench at tt in the sign-off
-       run of .ci/run on a clean clone of commit 98ca2ae). Both are
-       within the 2.5 C of the specification. The trim can only resolve one
-       count of one fine conversion, which is as large as a code. Listed in
+     - The trim target is the typical part's reading at 27 C, 26.76 C
+       (code 1578 of the present transfer constants), printed in the
+       datasheet.
+     - Rechecked with the present procedure (the mean of four fine
+       conversions, 30 noise seeds, die 0.1 C above and below 27 C): not
+       met. At tt the procedure chose codes 31 to 33, which leave 0.80 C of
+       fine error against 0.54 C at the untrimmed code 32 (model bench at tt
+       in the sign-off run of .ci/run on a clean clone of commit 4490c34).
+       Both are within the 2.5 C of the specification. The die error of
+       0.1 C alone moves the reading by half a code. Listed in
        signoff/pending.
    * - M3
      - The 3-count agreement cannot vouch for a model that must be right to
@@ -274,7 +276,14 @@ schematic or the extracted layout.
        doc/failures/model_integrator_terms.rst). delta-VBE is fitted on its
        own (residual 3.6 uV at tt).
      - Project row model_agreement_corrected (mod_run, at most 0.05 count at
-       every corner): {T1_RESULT}
+       every corner): 0.011, 0.043 and 0.008 counts at tt, slow_cold and
+       fast_hot (model against the extracted transistors, sign-off run of
+       .ci/run on commit 4490c34); met. The run on commit c3d3bb8 missed it
+       at fast_hot by 10 counts, where a kit latch jumped to its other state
+       in the transistor record; mod_run now runs such a part again
+       (doc/failures/benches_latch_jump.rst). At a second temperature of
+       each corner, make agreement gave 0.001 to 0.025 counts
+       (doc/model_checks.rst).
    * - T2
      - The trim weights were devices of unlike W and L, so the steps ran
        from 1.22 % to 4.47 % at slow_cold against one step in the datasheet.
@@ -283,22 +292,33 @@ schematic or the extracted layout.
        switch in each group, so every weight is a ratio of unit counts
        (doc/trim.rst).
      - Project rows trim_step_max, trim_step_min and trim_law (trim_steps at
-       every corner): {T2_RESULT}
+       every corner): steps of 2.31 % to 2.77 % at tt, 2.27 % to 2.84 % at
+       slow_cold and 2.14 % to 2.74 % at fast_hot, largest deviation from
+       the law 0.54 %, 0.49 % and 0.75 % (schematic, sign-off run of .ci/run
+       on commit 4490c34); met. Outside CI, all 30 mismatch samples at
+       slow_cold are monotonic, but 21 of them have a step above 3.0 %
+       (doc/trim.rst).
    * - T3
      - One noisy conversion decided the trim, so the fine error of a corner
        was one draw of the trim code.
      - medium
-     - The trim reads the mean of four fine conversions. The model bench runs
-       the whole procedure for 30 noise seeds with the die 0.1 C above and
-       below 27 C and reports the worst fine error over every code chosen.
-       The datasheet states the 0.1 C.
-     - model bench, fine_error_c and the codes chosen: {T3_RESULT}
+     - The trim reads the mean of four fine conversions. The model bench
+       runs the whole procedure for 30 noise seeds with the die 0.1 C above
+       and below 27 C and reports the worst fine error over every code
+       chosen. The datasheet states the 0.1 C.
+     - model bench, fine_error_c and the codes chosen: 0.80 C at tt (codes
+       31 to 33), 1.05 C at slow_cold (28 to 30) and 0.77 C at fast_hot (37
+       to 39), model, sign-off run of .ci/run on commit 4490c34; met against
+       2.5 C. At tt the trimmed part is worse than the untrimmed one (0.54
+       C), which signoff/pending keeps as trim_m2_typical.
    * - T4
      - coarse_error on a 5 C grid could only take a few values, since 5 C is
        3.33 coarse steps.
      - medium
      - coarse_error_c is swept on a 0.25 C grid, fine_error_c on a 1 C grid.
-     - model bench coarse_error_c: {T4_RESULT}
+     - model bench coarse_error_c: 1.78 C, 2.26 C and 1.78 C at tt,
+       slow_cold and fast_hot (model, 0.25 C grid, same run); met against 5
+       C.
    * - T5
      - The signal-side switch of C_vbe opened before the OTA-side switches,
        so its channel charge depended on VBE.
@@ -307,8 +327,10 @@ schematic or the extracted layout.
        plate switches from early copies that end at the clk edge, so they
        open 1.6 ns or more before the left plate switches
        (doc/failures/hs_ctrl_plate_order.rst).
-     - Project rows ctrl_plate_order and ctrl_steering_float (ctrl_check,
-       at most 0 at every corner): {T5_RESULT}
+     - Project rows ctrl_plate_order and ctrl_steering_float (ctrl_check, at
+       most 0 at every corner): 0 at every corner, with the OTA-side
+       switches open 1.87 ns, 2.87 ns and 1.63 ns first at tt, slow_cold and
+       fast_hot (same run); met.
    * - T6
      - Two 200-cycle records a corner and a fault that reran one made CI
        take 64 to 85 minutes, about 160 minutes on two cores.
@@ -316,8 +338,15 @@ schematic or the extracted layout.
      - One record a corner in mod_run, which also fits and runs the model.
        The model bench keeps the fit, trim, sweeps and resolution. Long
        benches get time-outs of three times their run. .ci/run prints its
-       wall time and the CPU time of its children.
-     - {T6_RESULT}
+       wall time and the CPU time of its children. The fits sweep the trim
+       in eight transients of adjacent codes.
+     - .ci/run on a clean clone of commit 4490c34, alone on 8 cores: 90
+       minutes and 335 CPU-minutes against 30 and 200; missed, and ci_time
+       stays in signoff/pending with its figures (doc/timing.rst). A run on
+       commit 6571a03 under ``taskset -c 0,1``, beside other work on the
+       remaining six cores, had not finished hatsense's rows after 97
+       minutes and was stopped after 100, so .ci/run does not fit CI's 120
+       minutes on two cores.
    * - T7
      - The reading moved 0.9 C across the supply range (-3.75 C/V at tt),
        which no row showed because every corner trims and runs at its own
@@ -326,4 +355,6 @@ schematic or the extracted layout.
      - Measured apart, hs_bias gave 0.094 C/V and the trim mirror chain of
        hs_frontend the rest. The rebuilt chain keeps every NMOS output under
        a cascode (doc/failures/hs_frontend_supply_rejection.rst).
-     - Project row supply_sensitivity (at most 1 C/V at tt): {T7_RESULT}
+     - Project row supply_sensitivity (at most 1 C/V at tt): 0.31 C/V
+       (schematic front end and bias, same run); met. The runs of
+       doc/trim.rst gave 0.11 C/V at slow_cold and 0.93 C/V at fast_hot.

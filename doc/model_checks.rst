@@ -64,7 +64,18 @@ second temperature of each corner (sweeps/agreement.toml): tt at -40 C
 own corner, forced-decision run included, so the comparison covers the
 temperature range of the fitted terms as well as the record.
 
-{AGREEMENT_TEXT}
+The four runs below were made with the four ``signoff sim`` commands of
+``make agreement`` run side by side, on six cores, on commit 6571a03 (hs_ota
+and hs_quant extracted, the other leaves schematic). The model agrees with
+the transistors to within 0.025 count of the residue-corrected count at
+every corner, against the 0.05 count that the project's row
+model_agreement_corrected asks of mod_run at the corners of the sign-off,
+and the plain counts are equal. The sign-off run of ``.ci/run`` on commit
+4490c34, whose circuits, benches and model are the same, gave 0.011, 0.043
+and 0.008 counts at tt, slow_cold and fast_hot. The reading is the
+residue-corrected count through the datasheet's A and B, before trim.
+
+.. include:: agreement_figures.rst
 
 Self-heating
 ------------

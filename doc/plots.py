@@ -41,15 +41,18 @@ def figures(path):
 
 def error_plot(run, out):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    # Each table holds the sweep at the trim code with the worst error
     for corner in CORNERS:
-        table = run / "spec" / "model" / corner / "judge" / "judge_table.csv"
-        if not table.is_file():
-            raise PlotError(f"{table}: no such file")
-        with table.open() as handle:
-            rows = list(csv.DictReader(handle))
-        temperature = [float(row["temperature_c"]) for row in rows]
-        for axis, column in zip(axes, ("fine_error_c", "coarse_error_c")):
-            axis.plot(temperature, [float(row[column]) for row in rows], marker=".", label=corner)
+        for axis, name, column in zip(axes, ("judge_table.csv", "judge_coarse.csv"),
+                                      ("fine_error_c", "coarse_error_c")):
+            table = run / "spec" / "model" / corner / "judge" / name
+            if not table.is_file():
+                raise PlotError(f"{table}: no such file")
+            with table.open() as handle:
+                rows = list(csv.DictReader(handle))
+            temperature = [float(row["temperature_c"]) for row in rows]
+            axis.plot(temperature, [float(row[column]) for row in rows],
+                      marker="." if column == "fine_error_c" else None, label=corner)
     for axis, title, limit in zip(axes, ("fine, 4096 cycles", "coarse, 512 cycles"), (2.5, 5.0)):
         axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
         axis.axhline(-limit, color="grey", linestyle="--", linewidth=0.8)

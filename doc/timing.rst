@@ -53,8 +53,108 @@ sim of mod_run, extracted hs_quant and hs_ota):
 The grid from 24 ns to 64 ns now steps 2 ns, which takes about half of its
 190 points.
 
-Times of the runs
------------------
+Time of CI
+----------
+
+``.ci/run`` prints at its end its wall time and the CPU minutes of its
+children (bash ``times``). It aims at the specification's 30 minutes on 8
+cores alone on the machine and at 200 CPU-minutes in all, so that it fits
+CI's 120 minutes on a machine of 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of .ci/run on a clean clone
+     - Wall time
+     - CPU time of its children
+     - Result
+   * - commit c3d3bb8, 8 cores; diagnostic ngspice runs of one or two
+       threads shared the machine for its last 8 minutes
+     - 61 minutes
+     - 312 minutes
+     - failed: mod_run at fast_hot counted 93 ones against 103
+       (doc/failures/benches_latch_jump.rst)
+   * - commit 4490c34, 8 cores, alone on the machine
+     - 90 minutes
+     - 335 minutes
+     - passed: hatsense, hs_quant and hs_ota in SIGNOFF PASS, hs_frontend
+       and hs_scnet in SIGNOFF OPEN with only their pending rows open
+   * - commit 6571a03 under ``taskset -c 0,1``, beside the four runs of
+       make agreement on the other six cores
+     - stopped after 100 minutes, unfinished
+     - not printed, as the run was stopped
+     - not finished: at 97 minutes hs_quant, hs_ota, hs_frontend and hs_scnet had ended as on 8 cores, and of hatsense's benches mod_run at fast_hot was at its part 6 and the model bench at tt was running, while the model bench at slow_cold and fast_hot, ctrl_check, ota_offset, trim_steps, supply_sensitivity, logic_bench, logic_flow and the planted faults had not begun
+
+Wall times of the long benches in the run on commit 4490c34, with the
+benches of all five configurations side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - mod_run, fit beside the 200-cycle record
+     - 41 minutes
+     - 38 minutes
+     - 64 minutes
+   * - model bench
+     - 18 minutes
+     - 20 minutes
+     - 18 minutes
+   * - model bench of the C_ptat fault
+     - 8 minutes
+     - 6 minutes
+     - 15 minutes
+   * - mod_sweep, five runs of 64 cycles
+     - 26 minutes
+     - -
+     - -
+   * - supply, 29 cycles
+     - 11 minutes
+     - -
+     - -
+   * - logic_flow
+     - 6 minutes
+     - -
+     - -
+
+The wall times are the ages of each bench's command.log in the run folder.
+The sign-off of hatsense took 67 minutes for its rows and 22 minutes for its
+planted faults. mod_run at fast_hot set the first: at fast_hot five of the
+eleven parts of its record ran a second try with chgtol 1 fC, because bs
+moved with clk low in their first (doc/failures/benches_latch_jump.rst), and
+a second try costs about twice a first.
+
+Each long bench has a time-out of at least three times its time in these
+runs: supply 40 minutes (11 in both), mod_run 200 (41 at c3d3bb8, 64 at
+fast_hot at 4490c34), mod_sweep 90 (26) and the model bench 70 (21).
+
+Each model fit now sweeps the 64 trim codes in eight transients of eight
+adjacent codes, not in 64 transients from a supply ramp. In the run on
+commit c3d3bb8 the four trim runs of the fit at tt took 192 s to 271 s of
+wall time each, about 15 minutes in all. The eight transients at slow_cold
+took about 18 s each, run side by side on an otherwise idle machine, 2.4
+minutes in all, and gave VBE within 2.1 uV of the separate runs (private
+runs of the fit's decks, schematic,
+doc/failures/model_fit_trim_settling.rst). A sign-off run makes nine fits
+(mod_run and the model bench at each corner, and the model bench of the
+C_ptat fault at each corner), so this should save on the order of 100 CPU-
+minutes; it was not measured on its own. Yet the run on commit 4490c34 took
+more CPU time in all than the one on c3d3bb8. ngspice's own analysis times
+in its logs sum to 137 CPU-minutes for mod_run's three records (612 cycles,
+13.4 s a cycle), 94 for mod_sweep (320 cycles, 17.6 s a cycle), 103 for the
+forced-decision runs of the nine fits (396 cycles, 15.6 s a cycle) and 11
+for supply. In make conversion on commit 6571a03, on six cores that ran
+nothing else, a cycle of the record took about 7.3 s (below), so with every
+core busy a cycle costs about twice the time it takes alone. The cause of
+that was not measured. The CPU time of CI is the macro's cycles, about 1,350
+of them, and its target of 200 CPU-minutes needs fewer cycles or a cheaper
+cycle.
+
+Times of the runs on commit 99383be
+-----------------------------------
 
 Wall times of the whole-circuit runs in the sign-off run of ``.ci/run`` on a
 clean clone of commit 99383be, with hs_quant and hs_ota extracted. All the
@@ -100,6 +200,12 @@ The whole of ``.ci/run`` took 32 minutes there, and 33 minutes alone on the
 machine on a clean clone of commit 8c10696, with the same figures and the
 same parts retried. A cycle of the macro costs about
 6.5 s of CPU time while every core is busy.
+
+``make conversion`` on a clean clone of commit 6571a03, on six cores of the
+machine while the two-core run of .ci/run in the table above had the other
+two, took 25.0 minutes and 34 CPU-minutes, netlisting and drawing included.
+Its record of 204 cycles took about 7.3 s a cycle (the progress lines of its
+log), and the model's fit beside it 440 s with two runs at a time.
 
 ``make conversion`` on a clean clone of commit 1ae16a1, alone on the machine,
 took 18.6 minutes, netlisting and drawing included, and 5.2 s of CPU time a

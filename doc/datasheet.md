@@ -86,7 +86,7 @@ With the trim applied, use the same A and B at every temperature.
 ## Electrical characteristics
 
 Figures are from the sign-off run of `.ci/run` on a clean clone of commit
-98ca2ae. Each says where it comes from: model (the real-number model with
+4490c34. Each says where it comes from: model (the real-number model with
 parameters fitted to block simulations at that corner), schematic, or
 extracted (hs_quant and hs_ota as drawn and extracted, the other blocks as
 schematics). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
@@ -95,30 +95,37 @@ samples at tt.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- |
-| Fine error after the one-point trim, -40 C to 125 C, 4096 cycles | at most 2.5 C | 0.83 C | 0.54 C | 0.65 C | model |
+| Fine error after the one-point trim, -40 C to 125 C, 4096 cycles, worst of 30 noise seeds and a die 0.1 C off | at most 2.5 C | 0.80 C | 1.05 C | 0.77 C | model |
 | Fine resolution | at most 0.2 C rms | 0.108 C | 0.107 C | 0.104 C | model, noise estimated |
-| Coarse error after the same trim, 512 cycles | at most 5 C | 1.60 C | 1.60 C | 1.60 C | model |
+| Coarse error after the same trim, 512 cycles, 0.25 C grid | at most 5 C | 1.78 C | 2.26 C | 1.78 C | model |
 | Clock cycles of a coarse conversion | at most 512 | 512 | 512 | 512 | hs_decim in Icarus |
-| Model against transistors, count over 200 cycles | at most 3 | 0 | 0 | 1 | model and extracted |
-| Supply current at 1.2 V, 27 C, converting | at most 40 uA | 38.98 uA | - | - | extracted |
-| Count error of a 200-cycle conversion against 200 mu | at most 3 | 0.20 | 0.54 | 0.39 | extracted |
+| Model against transistors, count over 200 cycles | at most 3 | 0 | 0 | 0 | model and extracted |
+| Model against transistors, residue-corrected count over 200 cycles | at most 0.05 | 0.011 | 0.043 | 0.008 | model and extracted |
+| Supply current at 1.2 V, 27 C, converting | at most 40 uA | 39.64 uA | - | - | extracted |
+| Reading's change with the supply, 1.08 V to 1.32 V, 27 C | at most 1 C/V | 0.31 C/V | - | - | schematic, through the model's equation |
+| Count error of a 200-cycle conversion against 200 mu | at most 3 | 0.11 | 0.58 | 0.03 | extracted |
 | Smallest rise of the count from -40 C to 125 C (60 cycles, five temperatures) | at least 1 | 3 | - | - | extracted |
+| Trim step, smallest to largest of the 64 codes | 2.0 % to 3.0 % | 2.31 % to 2.77 % | 2.27 % to 2.84 % | 2.14 % to 2.74 % | schematic |
+| Trim law, largest deviation from 1.025^(code - 32) | at most 1 % | 0.54 % | 0.49 % | 0.75 % | schematic |
 | Quantizer, wrong decisions of 5 mV, common mode 0.3 V to VDD, 1.08 V, -40 C and 125 C | 0 | 0 | 0 | 0 | extracted |
 | Quantizer, wrong decisions at 0.2 V common mode | 0 | 0 | 0 | 0 | extracted |
 | Quantizer, forward bias of the input wells | at most 400 mV | 135 mV | 172 mV | 96 mV | extracted |
 | Quantizer offset, sigma | at most 20 mV | 8.52 mV | - | - | extracted, 30 samples |
-| 1:p current ratio error, sigma, 1.08 V, -40 C | at most 0.6 % | 0.370 % | - | - | schematic, 30 samples |
+| 1:p current ratio error, sigma, 1.08 V, -40 C | at most 0.6 % | 0.357 % | - | - | schematic, 30 samples |
 | OTA DC gain, lowest of three configurations | at least 55 dB | 68.9 dB | 70.7 dB | 64.9 dB | extracted |
 | OTA phase margin, lowest of three configurations | at least 55 deg | 58.5 deg | 60.4 deg | 56.2 deg | extracted |
-| OTA offset, 3 sigma | at most 3 mV | 1.60 mV | - | - | extracted, 30 samples |
+| OTA offset, 3 sigma | at most 3 mV | 1.87 mV | - | - | extracted, 30 samples |
 | Bias start-up from an all-zero state | at most 20 us | 0.114 us | 0.271 us | 0.141 us | schematic |
+| OTA-side plate switches open before the signal-side ones, smallest lead | more than 0 ns | 1.87 ns | 2.87 ns | 1.63 ns | schematic hs_ctrl |
 | hs_decim setup and hold slack at 1 MHz, slow and fast Liberty, 5 % derate | at least 0 ns | 299.0 ns and 0.128 ns | - | - | routed |
 | hs_decim supply current at 1.2 V | - | 3.4 uA | - | - | estimate from the flow's power report |
 
-The trim codes that the procedure chose were 31, 29 and 32 at tt, slow_cold
-and fast_hot. The resolution is the quantization floor of 0.054 C combined
-with the spread of 30 conversions at 27 C with seeded noise, 0.094 C,
-0.092 C and 0.088 C.
+The trim procedure chose codes 31 to 33 at tt, 28 to 30 at slow_cold and 37
+to 39 at fast_hot over the 30 noise seeds and the two die errors. The
+resolution is the quantization floor of 0.054 C combined with the spread of
+30 conversions at 27 C with seeded noise, 0.093 C, 0.092 C and 0.089 C.
+The supply figure is at tt; the same bench gave 0.11 C/V at slow_cold and
+0.93 C/V at fast_hot in the runs of the trim's design notes (schematic).
 
 The noise of a clocked circuit cannot be simulated in ngspice, so the noise
 in the resolution row is an estimate from .noise runs of the front end, the
@@ -129,8 +136,10 @@ supply current.
 
 ## Curves
 
-Error after trim against temperature at each corner (model, the sign-off run
-above). The dashed lines are the specification's limits.
+Error after trim against temperature at each corner, at the chosen trim code
+with the worst error, on a 1 C grid for fine and a 0.25 C grid for coarse
+conversions (model, the sign-off run above). The dashed lines are the
+specification's limits.
 
 ![Error after trim](datasheet_error.png)
 
@@ -168,4 +177,6 @@ centroid.
   corner of fast bipolars and slow resistors, a part with both the 1:p
   ratio and the bias current at 3 sigma needs code 63 (doc/model_checks.rst).
 - A cycle of the whole macro takes about 5 s of CPU time in ngspice, so the
-  sign-off takes longer than the 30 minutes it aims at.
+  sign-off takes longer than the 30 minutes and 200 CPU-minutes it aims at.
+- At tt the trim leaves a part slightly worse than untrimmed (0.80 C against
+  0.54 C), because the trim's noise and the die error move the code by one.
