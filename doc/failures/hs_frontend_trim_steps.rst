@@ -19,5 +19,6 @@ To make the steps even, give the low trim bits the same drain voltage and
 switch resistance as the high ones.
 
 The trim was later rebuilt from groups of one unit device, so every weight
-is a ratio of unit counts, and its steps now lie within 2.1 % to 2.9 % at
-every corner (trim_steps bench, doc/trim.rst).
+is a ratio of unit counts, and its steps now lie within 2.14 % to 2.84 % at
+every corner (trim_steps bench, schematic, sign-off run of .ci/run on a clean
+clone of commit 4490c34; doc/trim.rst).

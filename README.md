@@ -35,7 +35,8 @@ until they are drawn. The decimation logic hs_decim (rtl/) counts the
 bitstream over 512 or 4096 cycles and goes through the kit's stock OpenROAD
 flow. A real-number SystemVerilog model of the macro (model/) takes its
 parameters from block simulations at each corner, agrees with the
-transistors to a few hundredths of a count over 200 cycles, and carries the
+transistors to a few hundredths of a count over 200 cycles (extracted
+hs_quant and hs_ota, the sign-off run under Results), and carries the
 fine and coarse error rows. The datasheet is doc/datasheet.md. Every locked
 row is met, and signoff/pending lists the project's own items that are not,
 with their reasons. CI prints it.
@@ -43,7 +44,8 @@ with their reasons. CI prints it.
 The trim of hs_frontend is built from groups of one unit device, so its 64
 steps are even at every corner (doc/trim.rst). Its mirror chain keeps its
 NMOS outputs under cascodes and copies the bias core at the core's own
-drain voltage, so the reading moves by about 0.3 C/V of supply at tt.
+drain voltage, so the reading moves by about 0.3 C/V of supply at tt
+(schematic, the sign-off run under Results).
 hs_ctrl opens the plate switches on the OTA side of each sampling capacitor
 before those on its signal side, so the charge they leave does not depend
 on VBE.
